@@ -34,9 +34,11 @@ Rp7 p7 vin7 10k
 
 * CHANNEL AND LOGIC
 Xchannel vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 pd code0 code1 code2 code3 code4
-+ obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7 any
++ obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7
++ share0 share1 share2 share3 share4 share5 share6 share7 any
 + vdda vddd 0 channel
 Xlogic clk pd any obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7
++ share0 share1 share2 share3 share4 share5 share6 share7
 + winner0 winner1 winner2 winner3 winner4 winner5 winner6 winner7
 + passed0 passed1 passed2 passed3 passed4 passed5 passed6 passed7
 + no_object cal_done cal_fail code0 code1 code2 code3 code4 vddd 0 logic_cosim

@@ -35,7 +35,8 @@ Xdrv4 code4 csrc4 vddd 0 sg13g2_buf_1
 
 * CHANNEL AND OUTPUT LOADS
 Xchannel vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 pd code0 code1 code2 code3 code4
-+ obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7 any
++ obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7
++ share0 share1 share2 share3 share4 share5 share6 share7 any
 + vdda vddd 0 channel
 Xload0 pass0 obj0 vddd 0 sg13g2_buf_1
 Xload_any flag any vddd 0 sg13g2_buf_1

@@ -1,4 +1,4 @@
-.subckt channel vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 pd code0 code1 code2 code3 code4 obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7 any vdda vddd vss
+.subckt channel vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 pd code0 code1 code2 code3 code4 obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7 share0 share1 share2 share3 share4 share5 share6 share7 any vdda vddd vss
 
 * CONTROL UP TO 3.3 V
 Xup_pd pd pdh pdbh vddd vdda vss level_up
@@ -26,14 +26,14 @@ Xaverage node0 node1 node2 node3 node4 node5 node6 node7 bank rep epsb vcn pdh p
 Xdac ch0 ch1 ch2 ch3 ch4 epsb bank pdbh vdda vss eps_dac
 
 * SLICES
-Xslice0 vin0 node0 vcom objh0 winh0 vbn pdh vdda vss slice
-Xslice1 vin1 node1 vcom objh1 winh1 vbn pdh vdda vss slice
-Xslice2 vin2 node2 vcom objh2 winh2 vbn pdh vdda vss slice
-Xslice3 vin3 node3 vcom objh3 winh3 vbn pdh vdda vss slice
-Xslice4 vin4 node4 vcom objh4 winh4 vbn pdh vdda vss slice
-Xslice5 vin5 node5 vcom objh5 winh5 vbn pdh vdda vss slice
-Xslice6 vin6 node6 vcom objh6 winh6 vbn pdh vdda vss slice
-Xslice7 vin7 node7 vcom objh7 winh7 vbn pdh vdda vss slice
+Xslice0 vin0 node0 vcom objh0 winh0 shareh0 vbn pdh vdda vss slice
+Xslice1 vin1 node1 vcom objh1 winh1 shareh1 vbn pdh vdda vss slice
+Xslice2 vin2 node2 vcom objh2 winh2 shareh2 vbn pdh vdda vss slice
+Xslice3 vin3 node3 vcom objh3 winh3 shareh3 vbn pdh vdda vss slice
+Xslice4 vin4 node4 vcom objh4 winh4 shareh4 vbn pdh vdda vss slice
+Xslice5 vin5 node5 vcom objh5 winh5 shareh5 vbn pdh vdda vss slice
+Xslice6 vin6 node6 vcom objh6 winh6 shareh6 vbn pdh vdda vss slice
+Xslice7 vin7 node7 vcom objh7 winh7 shareh7 vbn pdh vdda vss slice
 
 * OBJECT FLAG
 Xor objh0 objh1 objh2 objh3 objh4 objh5 objh6 objh7 anyh vdda vss or8
@@ -55,6 +55,14 @@ Xdown_win4 winh4 win4 vddd vss level_down
 Xdown_win5 winh5 win5 vddd vss level_down
 Xdown_win6 winh6 win6 vddd vss level_down
 Xdown_win7 winh7 win7 vddd vss level_down
+Xdown_share0 shareh0 share0 vddd vss level_down
+Xdown_share1 shareh1 share1 vddd vss level_down
+Xdown_share2 shareh2 share2 vddd vss level_down
+Xdown_share3 shareh3 share3 vddd vss level_down
+Xdown_share4 shareh4 share4 vddd vss level_down
+Xdown_share5 shareh5 share5 vddd vss level_down
+Xdown_share6 shareh6 share6 vddd vss level_down
+Xdown_share7 shareh7 share7 vddd vss level_down
 Xdown_any anyh any vddd vss level_down
 
 * WIRE LOADS
@@ -90,6 +98,14 @@ XCobj6 objh6 vss cparasitic c=10f
 XCwin6 winh6 vss cparasitic c=10f
 XCobj7 objh7 vss cparasitic c=10f
 XCwin7 winh7 vss cparasitic c=10f
+XCshare0 shareh0 vss cparasitic c=10f
+XCshare1 shareh1 vss cparasitic c=10f
+XCshare2 shareh2 vss cparasitic c=10f
+XCshare3 shareh3 vss cparasitic c=10f
+XCshare4 shareh4 vss cparasitic c=10f
+XCshare5 shareh5 vss cparasitic c=10f
+XCshare6 shareh6 vss cparasitic c=10f
+XCshare7 shareh7 vss cparasitic c=10f
 XCbank bank vss cparasitic c=40f
 XCrep rep vss cparasitic c=30f
 XCepsb epsb vss cparasitic c=20f

@@ -1,5 +1,6 @@
 .subckt logic_cosim clk pd object_any obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7
 + win0 win1 win2 win3 win4 win5 win6 win7
++ share0 share1 share2 share3 share4 share5 share6 share7
 + winner0 winner1 winner2 winner3 winner4 winner5 winner6 winner7
 + passed0 passed1 passed2 passed3 passed4 passed5 passed6 passed7
 + no_object cal_done cal_fail code0 code1 code2 code3 code4 vddd vss
@@ -26,15 +27,26 @@ Xin_win4 win4_in win4 vddd vss sg13g2_buf_1
 Xin_win5 win5_in win5 vddd vss sg13g2_buf_1
 Xin_win6 win6_in win6 vddd vss sg13g2_buf_1
 Xin_win7 win7_in win7 vddd vss sg13g2_buf_1
+Xin_share0 share0_in share0 vddd vss sg13g2_buf_1
+Xin_share1 share1_in share1 vddd vss sg13g2_buf_1
+Xin_share2 share2_in share2 vddd vss sg13g2_buf_1
+Xin_share3 share3_in share3 vddd vss sg13g2_buf_1
+Xin_share4 share4_in share4 vddd vss sg13g2_buf_1
+Xin_share5 share5_in share5 vddd vss sg13g2_buf_1
+Xin_share6 share6_in share6 vddd vss sg13g2_buf_1
+Xin_share7 share7_in share7 vddd vss sg13g2_buf_1
 
 * SYNTHESISED NETLIST IN ICARUS
 * Vectors cross MSB first, in the order of the module's ports.
 Aread [clk_in pd_in object_any_in obj7_in obj6_in obj5_in obj4_in obj3_in obj2_in obj1_in obj0_in
-+ win7_in win6_in win5_in win4_in win3_in win2_in win1_in win0_in]
++ win7_in win6_in win5_in win4_in win3_in win2_in win1_in win0_in
++ share7_in share6_in share5_in share4_in share3_in share2_in share1_in share0_in]
 + [clk_d pd_d object_any_d obj7_d obj6_d obj5_d obj4_d obj3_d obj2_d obj1_d obj0_d
-+ win7_d win6_d win5_d win4_d win3_d win2_d win1_d win0_d] logic_read
++ win7_d win6_d win5_d win4_d win3_d win2_d win1_d win0_d
++ share7_d share6_d share5_d share4_d share3_d share2_d share1_d share0_d] logic_read
 Alogic [clk_d pd_d object_any_d obj7_d obj6_d obj5_d obj4_d obj3_d obj2_d obj1_d obj0_d
-+ win7_d win6_d win5_d win4_d win3_d win2_d win1_d win0_d]
++ win7_d win6_d win5_d win4_d win3_d win2_d win1_d win0_d
++ share7_d share6_d share5_d share4_d share3_d share2_d share1_d share0_d]
 + [winner7_d winner6_d winner5_d winner4_d winner3_d winner2_d winner1_d winner0_d
 + passed7_d passed6_d passed5_d passed4_d passed3_d passed2_d passed1_d passed0_d
 + no_object_d cal_done_d cal_fail_d code4_d code3_d code2_d code1_d code0_d] logic_netlist

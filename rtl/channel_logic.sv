@@ -5,6 +5,7 @@ module channel_logic (
     input  logic       object_any,
     input  logic [7:0] obj,
     input  logic [7:0] win,
+    input  logic [7:0] share,       // cell carries a share of the tail
     output logic [7:0] winner,
     output logic [7:0] passed,
     output logic       no_object,
@@ -53,6 +54,7 @@ module channel_logic (
       .object_any(object_any),
       .obj       (obj),
       .win       (win),
+      .share     (share),
       .winner    (winner),
       .passed    (passed),
       .no_object (no_object)

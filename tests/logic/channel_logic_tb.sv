@@ -13,7 +13,7 @@ module channel_logic_tb;
   logic       clock_running = 1'b1;
   logic       pd;                         // unknown until the supplies rise
   logic       object_any;
-  logic [7:0] obj, win;
+  logic [7:0] obj, win, share;
   logic [7:0] winner, passed;
   logic       no_object, cal_done, cal_fail;
   logic [4:0] code;
@@ -100,7 +100,25 @@ module channel_logic_tb;
   task automatic random_inputs();
     obj = $urandom;
     win = $urandom;
+    share = $urandom;
     object_any = $urandom;
+  endtask
+
+  // EXPECTED WINNER
+  // The first passing pixel from pixel 0 up whose win line is high, or, when
+  // there is none, the first passing pixel whose share line is high.
+  function automatic logic [7:0] expected_winner(input logic [7:0] o, w, s);
+    for (int k = 0; k < 8; k++) if (o[k] && w[k]) return 8'(1) << k;
+    for (int k = 0; k < 8; k++) if (o[k] && s[k]) return 8'(1) << k;
+    return 8'h00;
+  endfunction
+
+  task automatic check_row(input string what);
+    #1;
+    if (passed !== obj) fail($sformatf("%s: passed %b for obj %b", what, passed, obj));
+    if (winner !== expected_winner(obj, win, share))
+      fail($sformatf("%s: winner %b for obj %b win %b share %b", what, winner, obj, win, share));
+    if (no_object !== !object_any) fail($sformatf("%s: no_object %b for object_any %b", what, no_object, object_any));
   endtask
 
   // SEARCH
@@ -114,6 +132,7 @@ module channel_logic_tb;
       #(CLOCK_NS / 4);
       obj = $urandom;
       win = $urandom;
+      share = $urandom;
       object_any = model_flag();
       if (cal_done !== 1'b1) check_held("search");
     end
@@ -157,11 +176,9 @@ module channel_logic_tb;
     repeat (rows) begin
       obj = $urandom;
       win = $urandom;
+      share = $urandom;
       object_any = |obj;
-      #1;
-      if (passed !== obj) fail($sformatf("passed %b for obj %b", passed, obj));
-      if (winner !== (win & obj)) fail($sformatf("winner %b for win %b obj %b", winner, win, obj));
-      if (no_object !== !object_any) fail($sformatf("no_object %b for object_any %b", no_object, object_any));
+      check_row("random row");
       #(173);
     end
     object_any = 1'b0;
@@ -179,6 +196,7 @@ module channel_logic_tb;
     object_any = 1'bx;
     obj = 8'hxx;
     win = 8'hxx;
+    share = 8'hxx;
 
     // Power-up: every flop and the clock gate's latch start unknown, and so
     // does the analog side. pd rises with the supplies, before the first clock
@@ -192,6 +210,7 @@ module channel_logic_tb;
     object_any = 1'b0;
     obj = 8'h00;
     win = 8'h00;
+    share = 8'h00;
     calibrate(12, 0.0);
     run_rows(20);
     end_case();
@@ -258,6 +277,30 @@ module channel_logic_tb;
     search(start, "pd fell");
     run_rows(10);
     end_case();
+
+    // Exact ties of 2 to 8 passing pixels, from every first position. Two or
+    // three tied cells all raise win; four or more raise share alone. A cell
+    // that did not pass may raise either line and must never be chosen.
+    for (int count = 2; count <= 8; count++) begin
+      begin_case($sformatf("%0d-way tie", count));
+      for (int first = 0; first < 8; first++) begin
+        logic [7:0] tied;
+        tied = 8'h00;
+        for (int k = 0; k < count; k++) tied[(first + k) % 8] = 1'b1;
+        obj = tied;
+        object_any = 1'b1;
+        share = tied;
+        win = count <= 3 ? tied : 8'h00;
+        check_row($sformatf("tie from pixel %0d", first));
+        if (winner !== expected_winner(tied, tied, tied))
+          fail($sformatf("tie from pixel %0d: winner %b", first, winner));
+        win = win | ~tied;
+        share = share | ~tied;
+        check_row($sformatf("tie from pixel %0d, other cells high", first));
+        #(100);
+      end
+      end_case();
+    end
 
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
