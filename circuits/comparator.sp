@@ -11,8 +11,11 @@ XMb1 s1 vbn vss vss sg13_hv_nmos w=0.3u l=4u  $ keeps the diode biased while amp
 * CLAMP
 * The followers hold the node within about 0.3 V of the trip, and only the first
 * stage's output swings. Near a tie both are off, so they add no offset.
+* At a few tens of nA a follower's pole on the node falls below the first stage's unity
+* gain, so a capacitor from amp to the node lets the node follow amp above that pole.
 XMcn vdda amp node vss sg13_hv_nmos w=2u l=0.45u  $ sources the net current once the node falls
 XMcp vss amp node vdda sg13_hv_pmos w=2u l=0.4u  $ sinks the net current once the node rises
+XCfeedback amp node cap_cmim w=2u l=2u  $ 6.3 fF gives 50 deg of clamp margin at tt and adds about 50 ns a decision at 100 nA
 
 * SECOND STAGE
 XMd2 s2 s2 vdda vdda sg13_hv_pmos w=4u l=1u  $ copy of XMd1, so this trip follows the first
