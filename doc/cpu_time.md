@@ -17,3 +17,5 @@ We measured the benches on the whole sign-off run that .ci/run made on a clean c
 | faults check (startup_device_tied_off) | 3 | 10 s in all | |
 
 The calibration bench dominates. Its 15 runs (5 mismatch samples at each corner) take about 55 % of the CPU time, and its slowest runs, at slow_cold, set the wall time of the whole run. The CPU table of the Bronze-Spot architecture (Corners, benches and CPU) allows 5 minutes a calibration run and about 210 CPU minutes for all of CI, so both are over budget. The comparator's clamp slowed the runs at slow_cold, where ngspice's matrix factorisation takes about twice as long as without it, and the calibration bench's operating point now converges only by ngspice's transient fallback, which the sign-off notes.
+
+The clamp bench came after that run. With the comparator's feedback capacitor, `signoff sim signoff/bronze_spot.toml clamp --corner CORNER` took 16 s of CPU at tt, 25 s at slow_cold and 16 s at fast_hot, on a machine shared with other work. Each run is one DC sweep and eleven short decks, one for each net node current.
