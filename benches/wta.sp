@@ -54,14 +54,14 @@ Ron7 node7 force 1Meg
 Roff7 node7 0 1T
 
 * SLICES
-Xslice0 in0 node0 vcom obj0 win0 vbn pd vdda 0 slice
-Xslice1 in1 node1 vcom obj1 win1 vbn pd vdda 0 slice
-Xslice2 in2 node2 vcom obj2 win2 vbn pd vdda 0 slice
-Xslice3 in3 node3 vcom obj3 win3 vbn pd vdda 0 slice
-Xslice4 in4 node4 vcom obj4 win4 vbn pd vdda 0 slice
-Xslice5 in5 node5 vcom obj5 win5 vbn pd vdda 0 slice
-Xslice6 in6 node6 vcom obj6 win6 vbn pd vdda 0 slice
-Xslice7 in7 node7 vcom obj7 win7 vbn pd vdda 0 slice
+Xslice0 in0 node0 vcom obj0 win0 share0 vbn pd vdda 0 slice
+Xslice1 in1 node1 vcom obj1 win1 share1 vbn pd vdda 0 slice
+Xslice2 in2 node2 vcom obj2 win2 share2 vbn pd vdda 0 slice
+Xslice3 in3 node3 vcom obj3 win3 share3 vbn pd vdda 0 slice
+Xslice4 in4 node4 vcom obj4 win4 share4 vbn pd vdda 0 slice
+Xslice5 in5 node5 vcom obj5 win5 share5 vbn pd vdda 0 slice
+Xslice6 in6 node6 vcom obj6 win6 share6 vbn pd vdda 0 slice
+Xslice7 in7 node7 vcom obj7 win7 share7 vbn pd vdda 0 slice
 
 * OUTPUTS DOWN TO VDDD
 Xdown0 win0 low0 vddd 0 level_down
@@ -72,6 +72,14 @@ Xdown4 win4 low4 vddd 0 level_down
 Xdown5 win5 low5 vddd 0 level_down
 Xdown6 win6 low6 vddd 0 level_down
 Xdown7 win7 low7 vddd 0 level_down
+Xdown_share0 share0 share_low0 vddd 0 level_down
+Xdown_share1 share1 share_low1 vddd 0 level_down
+Xdown_share2 share2 share_low2 vddd 0 level_down
+Xdown_share3 share3 share_low3 vddd 0 level_down
+Xdown_share4 share4 share_low4 vddd 0 level_down
+Xdown_share5 share5 share_low5 vddd 0 level_down
+Xdown_share6 share6 share_low6 vddd 0 level_down
+Xdown_share7 share7 share_low7 vddd 0 level_down
 Xload0 out0 low0 vddd 0 sg13g2_buf_1
 Xload1 out1 low1 vddd 0 sg13g2_buf_1
 Xload2 out2 low2 vddd 0 sg13g2_buf_1
@@ -116,15 +124,20 @@ XCwin4 win4 0 cparasitic c=10f
 XCwin5 win5 0 cparasitic c=10f
 XCwin6 win6 0 cparasitic c=10f
 XCwin7 win7 0 cparasitic c=10f
+XCshare0 share0 0 cparasitic c=10f
+XCshare1 share1 0 cparasitic c=10f
+XCshare2 share2 0 cparasitic c=10f
+XCshare3 share3 0 cparasitic c=10f
+XCshare4 share4 0 cparasitic c=10f
+XCshare5 share5 0 cparasitic c=10f
+XCshare6 share6 0 cparasitic c=10f
+XCshare7 share7 0 cparasitic c=10f
 
 .control
 * Each sweep is written to its own file, wta_LEVEL_COUNT_POSITION.dat, for the post script.
-save top runner vcom vddd out0 out1 out2 out3 out4 out5 out6 out7
-save @n.xslice0.xcell.xmin.nsg13_hv_nmos[ids] @n.xslice1.xcell.xmin.nsg13_hv_nmos[ids]
-save @n.xslice2.xcell.xmin.nsg13_hv_nmos[ids] @n.xslice3.xcell.xmin.nsg13_hv_nmos[ids]
-save @n.xslice4.xcell.xmin.nsg13_hv_nmos[ids] @n.xslice5.xcell.xmin.nsg13_hv_nmos[ids]
-save @n.xslice6.xcell.xmin.nsg13_hv_nmos[ids] @n.xslice7.xcell.xmin.nsg13_hv_nmos[ids]
-save @n.xslice0.xcell.xmtail.nsg13_hv_nmos[ids] i(vdda)
+* Nets only: the extracted slice renumbers its devices, so device currents come from a
+* recorded run with --schematic where a review needs them.
+save top runner vcom vddd out0 out1 out2 out3 out4 out5 out6 out7 i(vdda)
 set wr_vecnames
 set wr_singlescale
 
@@ -155,12 +168,7 @@ foreach level 1.36 1.85 2.4
 
       * RUNNER-UP SWEEP
       dc vlead 0 80m 0.5m
-      let next = ($position + 1) % 8
-      set runner = "$&next"
-      let winner_current = @n.xslice{$position}.xcell.xmin.nsg13_hv_nmos[ids]
-      let runner_current = @n.xslice{$runner}.xcell.xmin.nsg13_hv_nmos[ids]
-      let tail_current = @n.xslice0.xcell.xmtail.nsg13_hv_nmos[ids]
-      wrdata wta_{$level}_{$count}_{$position}.dat v(top) v(runner) v(vddd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vcom) winner_current runner_current tail_current
+      wrdata wta_{$level}_{$count}_{$position}.dat v(top) v(runner) v(vddd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vcom)
       destroy all
 
       * TRANSIENT CHECK

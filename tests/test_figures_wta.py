@@ -20,8 +20,7 @@ def sweep(position, threshold, glitch=None, vddd=1.2):
             table[f"out{k}"] = np.where(right, vddd, 0.0)
         else:
             table[f"out{k}"] = np.where(right, 0.0, vddd)
-    for name in ("vcom", "winner_current", "runner_current", "tail_current"):
-        table[name] = np.zeros_like(lead)
+    table["vcom"] = np.zeros_like(lead)
     return table
 
 

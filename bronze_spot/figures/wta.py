@@ -67,9 +67,6 @@ def run(folder, supply):
     print(f"worst_position = {position}")
     print(f"worst_enabled = {count}")
     print(f"vcom_v = {column(table, 'vcom')[index]:.4g}")
-    print(f"winner_ua = {column(table, 'winner_current')[index] * 1e6:.4g}")
-    print(f"runner_ua = {column(table, 'runner_current')[index] * 1e6:.4g}")
-    print(f"tail_ua = {column(table, 'tail_current')[index] * 1e6:.4g}")
 
     transient = Path(folder) / "wta_transient.dat"
     if transient.is_file():
