@@ -3,7 +3,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELL_MODELS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 LOGIC := build/logic
 
-.PHONY: all setup channel test logic logic-test logic-bench clean-logic
+.PHONY: all setup channel test logic logic-test logic-bench clean-logic layout layout-png
 
 all: logic
 
@@ -21,6 +21,17 @@ build/setup.stamp: requirements.txt
 channel: setup logic
 	signoff sim signoff/bronze_spot.toml channel --corner tt --samples 0
 	cat build/signoff/bronze_spot.sim.channel/spec/channel/tt/post.log
+
+# SLICE LAYOUT
+# The drawn slice from the kit's PCells. It takes seconds, so it is always redrawn.
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/slice_layout.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/slice_png.py
 
 # TESTS
 test: setup logic
