@@ -13,7 +13,8 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("slice")
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-          "tgo": (44, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0)}
+          "tgo": (44, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
+          "m3": (30, 0), "via3": (49, 0), "m4": (50, 0)}
 
 
 def box(layer, x0, y0, x1, y1):
@@ -182,7 +183,7 @@ for i in (2, 4, 6, 8):
 trunk("diode", DIODE_Y, 3.51, 11.79)
 x, y = vin_pins[4]
 via1(x, y)
-column(x, y, 0)
+column(x, y, 0.1)
 label("m2", "vin", x, 0.3)
 
 # GATING SWITCH
@@ -217,7 +218,7 @@ rail("vss", 14.6, substrate=True)
 T_OUT2_LOW, T_OUT_LOW, T_VCOM, T_VBN, T_OUT_HIGH, T_OUT2_HIGH, T_OUTB, T_OUT2B = (
     21.2, 21.7, 22.2, 22.7, 23.2, 23.7, 24.2, 24.7)
 for net, y in (("vcom", T_VCOM), ("vbn", T_VBN)):
-    trunk(net, y, 0, WIDTH)
+    box("m3", 0, y - 0.1, WIDTH, y + 0.1)
     label("m3", net, 0.3, y)
 
 # TAIL AND COMPARISON SINKS
@@ -352,6 +353,7 @@ trunk("out", T_OUT_HIGH, 3.94, 16.55)
 trunk("out2", T_OUT2_HIGH, 5.83, 15.36)
 
 # WTA WELL
+# One well from the WTA's rail to the top of the comparator's PMOS, at vdda.
 rail("vdda", R3_Y, substrate=False)
 box("psd", LOAD_X - 0.18, 26.3, LOAD_X + 10, 34.9)
 box("psd", 2.38, INVERTER_P_Y - 0.18, LOAD_X, 34.9)
@@ -368,7 +370,7 @@ U_PD, U_OBJ, U_OBJB, U_PDB, U_NODE, U_AMP, U_S1, U_S2, U_SQ = (
     41.5, 42.0, 42.5, 43.0, 43.5, 44.0, 44.5, 45.0, 45.5)
 
 
-def up(x, y, track, label_net=None):
+def up(x, y, track):
     """Metal2 column from a via at (x, y) to its track, with the via onto the track."""
     column(x, y, track)
     via2(x, track)
@@ -380,13 +382,13 @@ def diode(x):
     xg, yg = device.gate(0, side=1)
     xs = device.at(device.stripe_x(1), 0)[0]
     device.extend(1, 4, 4.38)
-    hwire("m1", xg, xs, yg, 0.26)
-    via1(xs, yg)
-    return xs, yg
+    hwire("m1", xg, xs, yg, 0.34)
+    via1(xs - 0.29, yg)
+    return xs - 0.29, yg
 
 
-up(*diode(0.33), U_S1)
-up(*diode(10.33), U_S2)
+up(*diode(0.62), U_S1)
+up(*diode(10.62), U_S2)
 
 follower = Device("pmosHV", 2, 0.4, 3.3, D_Y)
 xg, yg = follower.gate(0, side=1)
@@ -452,11 +454,11 @@ up(*holds.stripe(2, 0.25), U_S2)
 box("psd", 0.15, D_Y - 0.4, 19.14, D_Y + 4.4)
 
 # COMPARATOR CHANNEL
-trunk("pd", U_PD, 0, WIDTH)
+# obj, objb and pd come up from the WTA on Metal4.
+box("m3", 0, U_PD - 0.1, WIDTH, U_PD + 0.1)
 label("m3", "pd", 0.3, U_PD)
-for x in (PD_X,):
-    vwire("m4", x, 20.38, U_PD)
-    via3(x, U_PD)
+vwire("m4", PD_X, 20.38, U_PD)
+via3(PD_X, U_PD)
 vwire("m4", 15.5, 9.12, U_OBJ)
 via3(15.5, U_OBJ)
 vwire("m4", 19.4, 7.98, U_OBJB)
@@ -488,7 +490,8 @@ input_stage(1.71, U_S1, U_NODE, U_AMP)
 input_stage(11.71, U_S2, U_AMP, U_SQ)
 
 # COMPARATOR NMOS
-# Sources face the top rail; every other terminal drops to the channel on Metal4.
+# Sources face the top rail. Every other terminal drops to the channel on Metal4,
+# over the input stages' wells.
 E_Y = 48.0
 R4_Y = 55.4
 
@@ -516,6 +519,7 @@ down(*load2.stripe(0, 0.15), U_SQ)
 down(*load2.gate(0, side=-1), U_AMP)
 load2.strap(1, R4_Y - E_Y - load2.stripe_x(1))
 
+# The NMOS follower's drain is vdda, taken down to the rail under the comparator's PMOS.
 follower_n = Device("nmosHV", 2, 0.45, 6.0, E_Y + 2, flip=True)
 down(*follower_n.gate(0, side=1), U_AMP)
 hwire("m1", 5.65, 6.15, E_Y + 1.5, 0.2)
@@ -541,6 +545,7 @@ label("m3", "node", 3.05, U_NODE)
 label("m3", "obj", 16.0, U_OBJ)
 
 # TOP RAIL
+# The PMOS follower's drain reaches vss here on Metal4.
 rail("vss", R4_Y, substrate=True)
 stack(VSS_X, R4_Y)
 vwire("m4", VSS_X, 37.3, R4_Y)
