@@ -550,6 +550,12 @@ rail("vss", R4_Y, substrate=True)
 stack(VSS_X, R4_Y)
 vwire("m4", VSS_X, 37.3, R4_Y)
 
+# VSS SPINE
+# The three vss rails meet on Metal4, not only through the substrate.
+for y in (0.45, 14.6, R4_Y):
+    stack(10.0, y)
+vwire("m4", 10.0, 0.45, R4_Y)
+
 # THICK OXIDE
 box("tgo", 0, 0, WIDTH, top.dbbox().top)
 
