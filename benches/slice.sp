@@ -17,14 +17,14 @@ XMtail4 vcom vbn 0 0 sg13_hv_nmos w=1u l=4u ng=2  $ as XMTAIL
 XMtail5 vcom vbn 0 0 sg13_hv_nmos w=1u l=4u ng=2  $ as XMTAIL
 XMtail6 vcom vbn 0 0 sg13_hv_nmos w=1u l=4u ng=2  $ as XMTAIL
 XMtail7 vcom vbn 0 0 sg13_hv_nmos w=1u l=4u ng=2  $ as XMTAIL
-XCvcom vcom 0 cparasitic c=50f
+XCvcom vcom 0 cparasitic c=50f  $ vcom runs the width of the channel
 
 * PIXEL AND NODE
 * The net node current steps from -1 uA to +1 uA at 2 us and back at 4 us.
 Vpixel pixel 0 1.85
 Rpixel pixel vin 10k
 Inode 0 node pwl(0 -1u 2u -1u 2.001u 1u 4u 1u 4.001u -1u)
-XCnode node 0 cparasitic c=20f
+XCnode node 0 cparasitic c=20f  $ wire from the mirror outputs
 
 Xslice vin node vcom obj win share vbn pd vdda 0 slice
 
@@ -36,9 +36,9 @@ XMwin_n win_b win 0 0 sg13_hv_nmos w=1u l=0.45u  $ level_down input
 XMwin_p win_b win vddd vddd sg13_hv_pmos w=2u l=0.4u  $ level_down input
 XMshare_n share_b share 0 0 sg13_hv_nmos w=1u l=0.45u  $ level_down input
 XMshare_p share_b share vddd vddd sg13_hv_pmos w=2u l=0.4u  $ level_down input
-XCobj obj 0 cparasitic c=30f
-XCwin win 0 cparasitic c=20f
-XCshare share 0 cparasitic c=20f
+XCobj obj 0 cparasitic c=30f  $ wire to the shifter and the OR
+XCwin win 0 cparasitic c=20f  $ wire to the shifter
+XCshare share 0 cparasitic c=20f  $ wire to the shifter
 
 .option klu
 .save v(obj) v(win) v(vdda)
