@@ -14,7 +14,8 @@ top = layout.create_cell("slice")
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
           "tgo": (44, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
-          "m3": (30, 0), "via3": (49, 0), "m4": (50, 0)}
+          "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+          "topvia1": (125, 0), "topmetal1": (126, 0)}
 
 
 def box(layer, x0, y0, x1, y1):
@@ -535,6 +536,17 @@ for x, w, gate_track, drain_track in ((8.2, 1, U_SQ, U_OBJB), (13.0, 1, U_OBJB, 
     down(*device.gate(0, side=1), gate_track)
     hwire("m1", x + 0.98, x + 1.18, E_Y + w / 2, 0.2)
     down(x + 1.18, E_Y + w / 2, drain_track)
+
+# CLAMP FEEDBACK CAPACITOR
+# Over the comparator channel, between the Metal4 drops of the node (under the bottom
+# plate) and of amp (under the top plate's landing beside it).
+feedback = layout.create_cell("cmim", KIT, {"w": "2u", "l": "2u"})
+top.insert(db.DCellInstArray(feedback.cell_index(), db.DTrans(db.DVector(3.6, 44.5))))
+square("via4", 5.65, 45.5, 0.19)
+box("m5", 6.41, 45.09, 7.03, 45.91)
+square("via4", 6.565, 45.5, 0.19)
+square("topvia1", 6.72, 45.5, 0.42)
+box("topmetal1", 3.97, 44.68, 7.54, 46.32)
 
 for net, y, x0, x1 in (("obj", U_OBJ, 14.18, 16.53), ("objb", U_OBJB, 9.38, 19.4),
                        ("pdb", U_PDB, 6.23, 18.03), ("node", U_NODE, 3.05, 5.65),

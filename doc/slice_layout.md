@@ -1,6 +1,6 @@
 # Slice layout
 
-The slice (comparator, gating switch and WTA cell) is drawn by scripts/slice_layout.py from the kit's PCells in SG13_dev, all of them nmosHV and pmosHV. `make layout` writes build/gds/slice.gds in about 3 s, and `make layout-png` draws doc/slice_layout.png from it with scripts/slice_png.py. The GDS is not kept in the repository.
+The slice (comparator, gating switch and WTA cell) is drawn by scripts/slice_layout.py from the kit's PCells in SG13_dev: nmosHV and pmosHV for every transistor, and cmim for the comparator's clamp feedback capacitor. `make layout` writes build/gds/slice.gds in about 3 s, and `make layout-png` draws doc/slice_layout.png from it with scripts/slice_png.py. The GDS is not kept in the repository.
 
 ![slice layout](slice_layout.png)
 
@@ -22,12 +22,12 @@ The cell is built as horizontal bands, from the bottom edge up.
 | 26.7 to 34.5 | load and copies, output inverters' PMOS |
 | 34.75 to 35.65 | vdda rail |
 | 36.3 to 40.9 | comparator PMOS, stage one on the left half and stage two on the right |
-| 41.5 to 45.5 | comparator channel, nine Metal3 tracks, pd among them |
+| 41.5 to 45.5 | comparator channel, nine Metal3 tracks, pd among them; the clamp's MIM capacitor above it |
 | 44.9 to 47.1 | the two input PMOS, each in a well of its own |
 | 48.0 to 54.7 | comparator NMOS |
 | 54.95 to 55.85 | vss rail |
 
-Metal1 and poly join the fingers of a device, short Metal2 columns take each terminal to a Metal3 track of its channel, and the few nets that cross the cell (obj, objb, pd, vbn, the switch well's vdda and a vss spine that joins the three vss rails) run on Metal4.
+Metal1 and poly join the fingers of a device, short Metal2 columns take each terminal to a Metal3 track of its channel, and the few nets that cross the cell (obj, objb, pd, vbn, the switch well's vdda and a vss spine that joins the three vss rails) run on Metal4. The clamp's 2 um by 2 um MIM capacitor lies over the comparator channel, with its Metal5 bottom plate on the node's Metal4 drop and its TopMetal1 top plate taken down to amp's Metal4 drop beside it.
 
 ## Ports
 
@@ -57,14 +57,14 @@ Every port is labelled on metal in the top cell, inside the 20 um width.
 
 ## Checks
 
-`signoff run signoff/slice.toml` ended in SIGNOFF PASS, in 12 s of wall time and 33 s of CPU on this machine.
+`signoff run signoff/slice.toml` ended in SIGNOFF PASS, in 15 s of wall time and 49 s of CPU on this machine.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 38 devices and 10 ports match |
-| Extraction, capacitance only | 132.8 fF of wiring |
-| slice_decision_delay, at most 100 ns | 45.05 ns at tt, 40.89 ns at slow_cold, 50.79 ns at fast_hot |
+| LVS, Magic and netgen | 39 devices and 10 ports match |
+| Extraction, capacitance only | 134.6 fF of wiring |
+| slice_decision_delay, at most 100 ns | 59.68 ns at tt, 55.32 ns at slow_cold, 63.59 ns at fast_hot |
 | Planted fault sink_row_vbn_via_missing | caught by LVS |
 
 The lock check was not applicable in this worktree, which has no shared lock beside it. The project's signoff/slice.limits.toml is equal to the locked copy.
@@ -73,12 +73,12 @@ The bench, benches/slice.sp, drives the extracted slice with a net node current 
 
 | Delay (ns) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| obj rise, extracted | 45.05 | 39.73 | 50.79 |
-| obj fall, extracted | 29.82 | 40.89 | 24.92 |
-| win rise, extracted | 84.32 | 74.76 | 89.45 |
-| win fall, extracted | 149.69 | 145.75 | 158.42 |
-| obj, worse edge, schematic | 32.98 | 32.94 | 37.89 |
-| win, worse edge, schematic | 106.35 | 104.57 | 113.08 |
+| obj rise, extracted | 59.68 | 55.32 | 63.59 |
+| obj fall, extracted | 39.57 | 53.79 | 31.95 |
+| win rise, extracted | 98.92 | 90.19 | 102.24 |
+| win fall, extracted | 159.46 | 158.73 | 165.45 |
+| obj, worse edge, schematic | 45.92 | 44.61 | 48.96 |
+| win, worse edge, schematic | 115.22 | 116.33 | 119.11 |
 
 The win figures include the comparator. win falls slowly because in this bench no other cell takes the tail when the switch opens, so out falls only at the sink's current.
 
@@ -88,11 +88,11 @@ The win figures include the comparator. win falls slowly because in this bench n
 
 | Net | Wiring capacitance | Largest parts |
 |---|---|---|
-| node | 5.3 fF | 1.6 fF to amp, 1.6 fF to vss, 0.9 fF to s1 |
+| node | 6.7 fF | 2.1 fF to amp, 2.1 fF to vss, 1.2 fF to s1 |
 | vcom | 12.0 fF | 3.5 fF to out, 3.4 fF to vbn, 1.6 fF to vss |
 | obj | 7.8 fF | 2.1 fF to objb, 1.8 fF to vdda, 1.4 fF to vss |
 | win | 3.5 fF | 1.4 fF to outb, 1.1 fF to out2b |
 
-The node's 1.6 fF to amp sits inside the clamp loop. vcom runs beside vbn across the whole cell, so in a channel of eight slices that coupling grows to about 28 fF.
+The node's 2.1 fF of wiring to amp lies in parallel with the 6.3 fF feedback capacitor, so the drawn clamp loop has about a third more feedback capacitance than the schematic. vcom runs beside vbn across the whole cell, so in a channel of eight slices that coupling grows to about 28 fF.
 
 The extracted netlist keeps the slice's ports and flattens the inner nets, so a channel bench probes them as, for example, v(xchannel.xslice3.xcomparator_amp). The inner nets are xcomparator_amp, xcomparator_s1, xcomparator_s2, xcomparator_sq, xcomparator_pdb, xcell_diode, xcell_out, xcell_out2, xcell_outb and xcell_out2b, and the slice-level nets src and objb.
