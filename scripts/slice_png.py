@@ -6,7 +6,7 @@ import klayout.lay as lay
 GDS = "build/gds/slice.gds"
 PNG = os.environ.get("SLICE_PNG", "doc/slice_layout.png")
 PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0), (36, 0)}
 
 view = lay.LayoutView()
 view.load_layout(GDS)
