@@ -3,9 +3,9 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELL_MODELS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 LOGIC := build/logic
 
-.PHONY: all setup channel test logic logic-test logic-bench clean-logic layout layout-png
+.PHONY: all setup channel test logic logic-test logic-bench clean-logic layout layout-png crossings
 
-all: logic
+all: logic layout
 
 # SET-UP
 # Python packages that the figures and the model import.
@@ -18,7 +18,7 @@ build/setup.stamp: requirements.txt
 
 # MAIN JOB
 # The channel bench at the typical corner, with its three row decisions.
-channel: setup logic
+channel: setup logic layout
 	signoff sim signoff/bronze_spot.toml channel --corner tt --samples 0
 	cat build/signoff/bronze_spot.sim.channel/spec/channel/tt/post.log
 
@@ -85,3 +85,21 @@ logic-bench: $(LOGIC)/tb_rtl.vvp $(LOGIC)/tb_gate.vvp
 
 clean-logic:
 	rm -rf $(LOGIC)
+
+# CROSSINGS
+# Each block's shortest bench once at every crossing of the specification's ranges,
+# outside CI. The figures go to build/crossings/, and doc/crossings.md records them.
+CROSSING_CORNERS := slow_cold fast_hot_low ss_bcs_passives ff_wcs_passives shifter_low_high shifter_high_low
+CROSSING_BENCHES := startup shifters clamp slice epsilon
+
+crossings: setup logic layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner \
+	      > build/crossings/$$bench.$$corner.log 2>&1; \
+	    tail -n 3 build/crossings/$$bench.$$corner.log; \
+	  done; \
+	done
+	signoff sim crossings/crossings.toml epsilon_code_in_use --corner tt --at vdd=3.0,3.3,3.6 \
+	  > build/crossings/epsilon_code_in_use.tt.log 2>&1; tail -n 5 build/crossings/epsilon_code_in_use.tt.log

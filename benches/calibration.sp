@@ -1,5 +1,4 @@
 * calibration: dark frame and object rows at 1.5 V and 2.2 V after calibration
-.include circuits/slice.sp
 .include circuits/channel.sp
 .include circuits/logic_cosim.sp
 

@@ -1,5 +1,4 @@
 * channel: whole channel with its logic, calibration on a dark frame, then three rows
-.include circuits/slice.sp
 .include circuits/channel.sp
 .include circuits/logic_cosim.sp
 

@@ -1,5 +1,4 @@
 * delay: input step to a valid winner output over six row changes
-.include circuits/slice.sp
 .include circuits/channel.sp
 .include circuits/logic_cosim.sp
 

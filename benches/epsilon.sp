@@ -1,5 +1,4 @@
 * epsilon: filter threshold against background at trim codes 4, 16 and 31
-.include circuits/slice.sp
 .include circuits/channel.sp
 .param bg=1.5 c0=0 c1=0 c2=1 c3=0 c4=0
 

@@ -1,5 +1,4 @@
 * powerdown: current from vdda and vddd in power-down with the clock running, logic at transistor level
-.include circuits/slice.sp
 .include circuits/channel.sp
 .include build/logic/logic_tr.sp
 

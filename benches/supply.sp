@@ -1,5 +1,4 @@
 * supply: current from vdda and vddd with mid-scale inputs, logic at transistor level
-.include circuits/slice.sp
 .include circuits/channel.sp
 .include build/logic/logic_tr.sp
 

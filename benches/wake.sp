@@ -1,5 +1,4 @@
 * wake: power-down release to a calibrated first decision on the low-background row
-.include circuits/slice.sp
 .include circuits/channel.sp
 .include circuits/logic_cosim.sp
 

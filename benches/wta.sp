@@ -1,6 +1,5 @@
 Bronze-Spot winner-take-all resolution
 
-.include circuits/slice.sp
 
 * SUPPLIES AND BIAS
 Vdda vdda 0 {vdd}
@@ -90,7 +89,7 @@ Xload6 out6 low6 vddd 0 sg13g2_buf_1
 Xload7 out7 low7 vddd 0 sg13g2_buf_1
 
 * WIRE LOADS
-XCvcom vcom 0 cparasitic c=50f
+* vcom and the slice's share of each node come with the slice's extraction.
 XCvbn vbn 0 cparasitic c=100f
 XCin0 in0 0 cparasitic c=20f
 XCin1 in1 0 cparasitic c=20f
@@ -100,14 +99,14 @@ XCin4 in4 0 cparasitic c=20f
 XCin5 in5 0 cparasitic c=20f
 XCin6 in6 0 cparasitic c=20f
 XCin7 in7 0 cparasitic c=20f
-XCnode0 node0 0 cparasitic c=15f
-XCnode1 node1 0 cparasitic c=15f
-XCnode2 node2 0 cparasitic c=15f
-XCnode3 node3 0 cparasitic c=15f
-XCnode4 node4 0 cparasitic c=15f
-XCnode5 node5 0 cparasitic c=15f
-XCnode6 node6 0 cparasitic c=15f
-XCnode7 node7 0 cparasitic c=15f
+XCnode0 node0 0 cparasitic c=8f
+XCnode1 node1 0 cparasitic c=8f
+XCnode2 node2 0 cparasitic c=8f
+XCnode3 node3 0 cparasitic c=8f
+XCnode4 node4 0 cparasitic c=8f
+XCnode5 node5 0 cparasitic c=8f
+XCnode6 node6 0 cparasitic c=8f
+XCnode7 node7 0 cparasitic c=8f
 XCobj0 obj0 0 cparasitic c=10f
 XCobj1 obj1 0 cparasitic c=10f
 XCobj2 obj2 0 cparasitic c=10f

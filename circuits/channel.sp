@@ -66,6 +66,7 @@ Xdown_share7 shareh7 share7 vddd vss level_down
 Xdown_any anyh any vddd vss level_down
 
 * WIRE LOADS
+* vcom and the slice's share of each node are drawn in the slice and come with its extraction.
 XCvin0 vin0 vss cparasitic c=20f
 XCvin1 vin1 vss cparasitic c=20f
 XCvin2 vin2 vss cparasitic c=20f
@@ -74,14 +75,14 @@ XCvin4 vin4 vss cparasitic c=20f
 XCvin5 vin5 vss cparasitic c=20f
 XCvin6 vin6 vss cparasitic c=20f
 XCvin7 vin7 vss cparasitic c=20f
-XCnode0 node0 vss cparasitic c=15f
-XCnode1 node1 vss cparasitic c=15f
-XCnode2 node2 vss cparasitic c=15f
-XCnode3 node3 vss cparasitic c=15f
-XCnode4 node4 vss cparasitic c=15f
-XCnode5 node5 vss cparasitic c=15f
-XCnode6 node6 vss cparasitic c=15f
-XCnode7 node7 vss cparasitic c=15f
+XCnode0 node0 vss cparasitic c=8f
+XCnode1 node1 vss cparasitic c=8f
+XCnode2 node2 vss cparasitic c=8f
+XCnode3 node3 vss cparasitic c=8f
+XCnode4 node4 vss cparasitic c=8f
+XCnode5 node5 vss cparasitic c=8f
+XCnode6 node6 vss cparasitic c=8f
+XCnode7 node7 vss cparasitic c=8f
 XCobj0 objh0 vss cparasitic c=10f
 XCwin0 winh0 vss cparasitic c=10f
 XCobj1 objh1 vss cparasitic c=10f
@@ -109,7 +110,6 @@ XCshare7 shareh7 vss cparasitic c=10f
 XCbank bank vss cparasitic c=40f
 XCrep rep vss cparasitic c=30f
 XCepsb epsb vss cparasitic c=20f
-XCvcom vcom vss cparasitic c=50f
 XCvbn vbn vss cparasitic c=100f
 XCvcn vcn vss cparasitic c=60f
 XCvcp vcp vss cparasitic c=60f
