@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_MODELS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 LOGIC := build/logic
 
@@ -41,9 +42,10 @@ test: setup logic
 # LOGIC VIEWS
 RTL := $(sort $(wildcard rtl/*.sv))
 
-# channel_logic.vvp feeds d_cosim in circuits/logic_cosim.sp, and logic_tr.sp
-# is the same netlist as kit cells for the supply and power-down benches.
-logic: $(LOGIC)/channel_logic.vvp $(LOGIC)/logic_tr.sp
+# channel_logic.vvp feeds d_cosim in circuits/logic_cosim.sp, logic_tr.sp is
+# the same netlist as kit cells for the supply and power-down benches, and
+# logic_xspice.sp is it again as ngspice's digital primitives for the long benches.
+logic: $(LOGIC)/channel_logic.vvp $(LOGIC)/logic_tr.sp $(LOGIC)/logic_xspice.sp
 
 $(LOGIC)/channel_logic.v $(LOGIC)/channel_logic.json &: $(RTL) scripts/synth_logic.tcl
 	mkdir -p $(LOGIC)
@@ -57,6 +59,9 @@ $(LOGIC)/channel_logic.vvp: $(LOGIC)/channel_logic.v
 
 $(LOGIC)/logic_tr.sp: $(LOGIC)/channel_logic.json scripts/logic_spice.py
 	python3 scripts/logic_spice.py $< $@
+
+$(LOGIC)/logic_xspice.sp: $(LOGIC)/channel_logic.json scripts/logic_xspice.py scripts/logic_spice.py $(KIT_LIBERTY)
+	python3 scripts/logic_xspice.py $< $@ --liberty $(KIT_LIBERTY)
 
 # TESTBENCH
 # The same bench runs on the RTL and on the synthesised netlist.

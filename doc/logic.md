@@ -1,6 +1,6 @@
 # Calibration logic
 
-The calibration logic sets the epsilon trim code after every power-down and qualifies the channel's outputs. It is written in SystemVerilog in rtl/, one module a file, with `channel_logic` on top. Yosys synthesises it to sg13g2_stdcell, and ngspice simulates it either as the synthesised netlist in Icarus or as kit cells at transistor level.
+The calibration logic sets the epsilon trim code after every power-down and qualifies the channel's outputs. It is written in SystemVerilog in rtl/, one module a file, with `channel_logic` on top. Yosys synthesises it to sg13g2_stdcell, and ngspice simulates it as the synthesised netlist in Icarus, as ngspice's own digital primitives, or as kit cells at transistor level.
 
 ## Modules
 
@@ -71,10 +71,13 @@ Every port bit has a kit buffer (sg13g2_buf_1) in the netlist, so that the 20 ns
 | gate netlist | build/logic/channel_logic.v | scripts/synth_logic.tcl | testbench, d_cosim |
 | co-simulation | circuits/logic_cosim.sp and build/logic/channel_logic.vvp | `make logic` | channel benches |
 | transistor level | build/logic/logic_tr.sp | scripts/logic_spice.py | supply and power-down benches |
+| XSPICE primitives | build/logic/logic_xspice.sp | scripts/logic_xspice.py | the long benches, once they switch to it |
 
-`make logic` builds all generated views, and `make logic-test` runs the testbench on the RTL and on the gate netlist. The synthesis flattens the modules into one netlist. Both subcircuits have the channel's port order (`clk pd object_any obj0 .. obj7 win0 .. win7 winner0 .. winner7 passed0 .. passed7 no_object cal_done cal_fail code0 .. code4 vddd vss`), so a bench changes only the name on the instance line and the file that it includes (`.include circuits/logic_cosim.sp` or `.include build/logic/logic_tr.sp`). Both instantiate kit cells only, and signoff supplies their netlists.
+`make logic` builds all generated views, and `make logic-test` runs the testbench on the RTL and on the gate netlist. The synthesis flattens the modules into one netlist. All three subcircuits have the channel's port order (`clk pd object_any obj0 .. obj7 win0 .. win7 winner0 .. winner7 passed0 .. passed7 no_object cal_done cal_fail code0 .. code4 vddd vss`), so a bench changes only the name on the instance line and the file that it includes (`.include circuits/logic_cosim.sp`, `.include build/logic/logic_tr.sp` or `.include build/logic/logic_xspice.sp`). The only subcircuits that they instantiate are kit cells and the kit's wire load, and signoff supplies their netlists.
 
 logic_cosim runs the synthesised netlist in Icarus through d_cosim. A kit buffer at each input presents a real gate load and hands a clean edge to the adc_bridge, whose threshold is vddd/2. A kit buffer at each output, driven by a dac_bridge from 0 to vddd, gives the outputs real drive and edges. The bridges use 50 ps delays in place of the XSPICE default of 1 ns.
+
+logic_xspice keeps the port buffers as kit cells and maps every other cell to ngspice's XSPICE digital primitives, whose events ngspice rolls back with a rejected time step, which d_cosim cannot do. The note "Logic path for the long benches" gives its mapping, delays and equivalence runs.
 
 logic_tr is the same netlist as kit cells. scripts/logic_spice.py takes each cell's pin order from the kit's SPICE library and puts an estimated wire load (cparasitic, 1 fF plus 1 fF for each further pin) on every net inside the block, until the block is routed.
 
