@@ -1,6 +1,12 @@
 * channel: whole channel with its logic, calibration on a dark frame, then three rows
 .include circuits/channel.sp
-.include circuits/logic_cosim.sp
+.include build/logic/logic_xspice.sp
+
+* SOLVER
+* The rows are decided at whole-row times and the logic's edges come from its own
+* primitives, so reltol 1e-3 holds the decisions of 1e-4 at about half the cost
+* (channel bench at tt on the extracted slice, 4.8 against 8.7 CPU minutes).
+.option reltol=1e-3
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -42,7 +48,7 @@ Xlogic clk pd any obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 wi
 + share0 share1 share2 share3 share4 share5 share6 share7
 + winner0 winner1 winner2 winner3 winner4 winner5 winner6 winner7
 + passed0 passed1 passed2 passed3 passed4 passed5 passed6 passed7
-+ no_object cal_done cal_fail code0 code1 code2 code3 code4 vddd 0 logic_cosim
++ no_object cal_done cal_fail code0 code1 code2 code3 code4 vddd 0 logic_xspice
 
 * OUTPUT LOADS
 Xl_w0 lw0 winner0 vddd 0 sg13g2_buf_1
@@ -70,7 +76,7 @@ save winner0 winner1 winner2 winner3 winner4 winner5 winner6 winner7
 + passed0 passed1 passed2 passed3 passed4 passed5 passed6 passed7
 + no_object cal_done cal_fail code0 code1 code2 code3 code4
 + xchannel.node6 xchannel.xvtoi6.mid2 xchannel.xaverage.m6
-tran 10n 29u
+tran 50n 29u
 linearize
 set wr_vecnames
 set wr_singlescale
