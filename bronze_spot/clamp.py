@@ -11,6 +11,7 @@ import numpy as np
 from bronze_spot.measure import MeasureError, read_table
 
 COMPARATOR = Path("circuits/comparator.sp")
+GATE_SWITCH = Path("circuits/gate_switch.sp")
 TARGETS_NA = (-2000, -500, -100, -20, -5, 0, 5, 20, 100, 500, 2000)
 BACKGROUND = 1.85
 CODE = 16
@@ -417,10 +418,14 @@ def environment(name):
     return value
 
 
-def measure(folder, header, netlist, comparator_text):
-    opened = opened_comparator(comparator_text)
+def measure(folder, header, netlist, comparator_text, switch_text):
+    # The comparator and its gating switch are drawn inside the slice, so the
+    # netlist holds neither and both come from their schematics.
+    if "gate_switch" not in subcircuits(switch_text):
+        raise MeasureError("no subcircuit gate_switch")
+    opened = opened_comparator(comparator_text) + switch_text
     definitions = subcircuits(Path(netlist).read_text())
-    definitions["comparator_open"] = subcircuits(opened)["comparator_open"]
+    definitions.update(subcircuits(opened))
     nets = saved_nets(channel(), definitions)
 
     ngspice(folder, "map", deck("* clamp: net node current against pixel 0", header, netlist, opened,
@@ -471,7 +476,7 @@ def report(points):
 def main():
     try:
         points = measure(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
-                         environment("SIGNOFF_NETLIST"), COMPARATOR.read_text())
+                         environment("SIGNOFF_NETLIST"), COMPARATOR.read_text(), GATE_SWITCH.read_text())
         report(points)
         least = worst(points)
         if least is None:
