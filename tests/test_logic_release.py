@@ -117,7 +117,7 @@ def main():
     arguments = parser.parse_args()
     view = Path(arguments.view).resolve()
     with tempfile.TemporaryDirectory() as scratch:
-        folder = Path(arguments.folder or scratch)
+        folder = Path(arguments.folder or scratch).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         if "$ROOT" in view.read_text():
             local = folder / view.name

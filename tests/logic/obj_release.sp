@@ -28,6 +28,7 @@ Xdrv_low low 0 vddd 0 sg13g2_buf_1
 
 * LOGIC
 Xlogic clk pd any obj0 low low obj3 low low low low low low low win3 low low low low
++ low low low low low low low low
 + winner0 winner1 winner2 winner3 winner4 winner5 winner6 winner7
 + passed0 passed1 passed2 passed3 passed4 passed5 passed6 passed7
 + no_object cal_done cal_fail code0 code1 code2 code3 code4 vddd 0 logic_xspice
