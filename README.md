@@ -59,7 +59,7 @@ make test       # the tests: Python measurement tests and the logic testbench
 | rtl/ | the calibration logic in SystemVerilog |
 | benches/ | ngspice decks, one a locked row's figure |
 | bronze_spot/ | measurement code that turns a bench's record into figures, and the clamp bench, which writes and runs its own decks |
-| scripts/ | synthesis and the logic's transistor-level netlist |
+| scripts/ | synthesis and the logic's transistor-level and XSPICE netlists |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the logic testbench, test cases and planted faults |
 | doc/ | the logic, the design review table, design failures and CPU times |

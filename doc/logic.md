@@ -68,12 +68,12 @@ Every port bit has a kit buffer (sg13g2_buf_1) in the netlist, so that the 20 ns
 | View | File | Made by | Used by |
 |---|---|---|---|
 | RTL | rtl/*.sv | | testbench |
-| gate netlist | build/logic/channel_logic.v | scripts/synth_logic.tcl | testbench, d_cosim |
-| co-simulation | circuits/logic_cosim.sp and build/logic/channel_logic.vvp | `make logic` | channel benches |
+| gate netlist | build/logic/channel_logic.v | scripts/synth_logic.tcl | testbench, co-simulation |
+| co-simulation | circuits/logic_cosim.sp and build/logic/channel_logic.vvp | `make logic` | no bench; the obj_release deck runs it by name on request |
 | transistor level | build/logic/logic_tr.sp | scripts/logic_spice.py | supply and power-down benches |
-| XSPICE primitives | build/logic/logic_xspice.sp | scripts/logic_xspice.py | the long benches, once they switch to it |
+| XSPICE primitives | build/logic/logic_xspice.sp | scripts/logic_xspice.py | channel, calibration, wake and delay benches, and the obj_release test |
 
-`make logic` builds all generated views, and `make logic-test` runs the testbench on the RTL and on the gate netlist. The synthesis flattens the modules into one netlist. All three subcircuits have the channel's port order (`clk pd object_any obj0 .. obj7 win0 .. win7 winner0 .. winner7 passed0 .. passed7 no_object cal_done cal_fail code0 .. code4 vddd vss`), so a bench changes only the name on the instance line and the file that it includes (`.include circuits/logic_cosim.sp`, `.include build/logic/logic_tr.sp` or `.include build/logic/logic_xspice.sp`). The only subcircuits that they instantiate are kit cells and the kit's wire load, and signoff supplies their netlists.
+`make logic` builds all generated views, and `make logic-test` runs the testbench on the RTL and on the gate netlist. The synthesis flattens the modules into one netlist. All three subcircuits have the channel's port order (`clk pd object_any obj0 .. obj7 win0 .. win7 share0 .. share7 winner0 .. winner7 passed0 .. passed7 no_object cal_done cal_fail code0 .. code4 vddd vss`), so a bench changes only the name on the instance line and the file that it includes (`.include circuits/logic_cosim.sp`, `.include build/logic/logic_tr.sp` or `.include build/logic/logic_xspice.sp`). The only subcircuits that they instantiate are kit cells and the kit's wire load, and signoff supplies their netlists.
 
 logic_cosim runs the synthesised netlist in Icarus through d_cosim. A kit buffer at each input presents a real gate load and hands a clean edge to the adc_bridge, whose threshold is vddd/2. A kit buffer at each output, driven by a dac_bridge from 0 to vddd, gives the outputs real drive and edges. The bridges use 50 ps delays in place of the XSPICE default of 1 ns.
 
