@@ -387,7 +387,13 @@ def operating_guesses(table, nets, targets_na):
     guesses = []
     for current in wanted:
         # The comparator flips within one sweep step, so the guess is the nearest point on the same side.
-        same_side = np.nonzero(np.sign(net_current) == np.sign(current))[0] if current else np.arange(pixel.size)
+        # At zero net current amp sits inside that step, so every net is interpolated across it;
+        # a guess from either side left gmin stepping without an operating point at ff MOS.
+        if current == 0:
+            voltages = {net: float(np.interp(0.0, net_current, wave)) for net, wave in columns.items()}
+            guesses.append((float(np.interp(0.0, net_current, pixel)), voltages))
+            continue
+        same_side = np.nonzero(np.sign(net_current) == np.sign(current))[0]
         if same_side.size == 0:
             raise MeasureError(f"the sweep has no point on the side of {current * 1e9:g} nA")
         nearest = same_side[np.argmin(np.abs(net_current[same_side] - current))]

@@ -172,6 +172,11 @@ class Sweep(unittest.TestCase):
         self.assertEqual(guesses[1][1]["amp"], 0.5)
         self.assertAlmostEqual(guesses[2][0], 1.9005 - 500e-9 / 6.5e-6, places=6)
 
+    def test_zero_current_interpolates_across_the_flip(self):
+        pixel, voltages = clamp.operating_guesses(self.table(), ["amp"], [0])[0]
+        self.assertAlmostEqual(pixel, 1.9005, places=6)
+        self.assertAlmostEqual(voltages["amp"], 2.2 - 1.7 * 3.25 / 13, places=6)
+
     def test_currents_beyond_the_sweep_fail(self):
         with self.assertRaises(MeasureError):
             clamp.operating_guesses(self.table(), ["amp"], [2000])
