@@ -45,7 +45,7 @@ tests/test_logic_release.py runs tests/logic/obj_release.sp in ngspice on logic_
 
 ## Runs
 
-All runs are on the schematic with the kit's wire loads, no mismatch, method=gear, reltol=1e-4 and KLU. The times are the analysis time that ngspice reports for the run, one thread a run, on a machine shared with other work. Waveforms stay in build/ and are not kept.
+All runs have no mismatch, method=gear and KLU. The obj_release deck runs the logic alone, at reltol 1e-4. The calibration decks simulate the slice extracted from its layout (capacitance only) and every other block on the schematic with the kit's wire loads, at the reltol that their section gives. The record of the whole-channel runs at slow_cold (reltol 1e-4) does not say whether their slice was the schematic or the extracted layout. The times are the analysis time that ngspice reports for the run, one thread a run, on a machine shared with other work. Waveforms stay in build/ and are not kept.
 
 ### obj_release, the short deck
 
