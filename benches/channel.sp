@@ -6,7 +6,9 @@
 * The rows are decided at whole-row times and the logic's edges come from its own
 * primitives, so reltol 1e-3 holds the decisions of 1e-4 at about half the cost
 * (channel bench at tt on the extracted slice, 4.8 against 8.7 CPU minutes).
-.option reltol=1e-3
+* cshunt puts 1 fF on every node. Without it the calibration bench stopped on 'timestep
+* too small' at slow_cold, 170 ns into a row change, and with it the run went through.
+.option reltol=1e-3 cshunt=1f
 
 * SUPPLIES
 Vdda vdda 0 {vdd}

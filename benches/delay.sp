@@ -5,7 +5,9 @@
 * SOLVER
 * The delays are read on the record's 10 ns grid, far coarser than what reltol 1e-3
 * moves an edge, and it halves the cost as on the channel bench.
-.option reltol=1e-3
+* cshunt puts 1 fF on every node. Without it the calibration bench stopped on 'timestep
+* too small' at slow_cold, 170 ns into a row change, and with it the run went through.
+.option reltol=1e-3 cshunt=1f
 
 * SUPPLIES
 Vdda vdda 0 {vdd}

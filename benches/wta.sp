@@ -166,7 +166,9 @@ foreach level 1.36 1.85 2.4
       end
 
       * RUNNER-UP SWEEP
-      dc vlead 0 80m 0.5m
+      * 1 mV steps: the lead needed is read one step above the last wrong point, and its
+      * limits (60 mV, 40 mV stretch) are far coarser, while 72 sweeps a run dominate its time.
+      dc vlead 0 80m 1m
       wrdata wta_{$level}_{$count}_{$position}.dat v(top) v(runner) v(vddd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vcom)
       destroy all
 
