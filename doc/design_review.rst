@@ -126,3 +126,73 @@ Second review
      - pd must be high while the supplies rise and until both are valid, as the port table of the logic says. The logic testbench starts from random flop states with that sequence.
      - logic testbench, random start
      - yes: the random-start case passes on both views
+
+Review of the first build
+-------------------------
+
+The first build was then read and run as a whole, on this machine. Its findings are below. No whole sign-off run has been made since the slice was drawn, so "Passes now" names the runs that it rests on. They simulate the slice extracted from its layout and every other block on the schematic with the kit's wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes now
+   * - 12
+     - The logic ran in ngspice by d_cosim, which cannot abandon a time step. At slow_cold with reltol 1e-4, one of two passed lines whose obj lines fell 43 ps apart stayed high to the end of the run.
+     - serious
+     - The long benches run the logic as ngspice's XSPICE digital primitives (logic_xspice), generated from the synthesised netlist with the Liberty delays, which ngspice rolls back with a rejected step. The supply and powerdown benches keep the kit's cells at transistor level. d_cosim's limit is written down in the note on the logic path for the long benches, and no bench uses it.
+     - the obj_release test (two obj lines falling 40 ps apart); the equivalence runs of that note
+     - yes: obj_release passes in the tests. On the lost-event deck at slow_cold and on one calibration deck at tt, the XSPICE view gives the same edges on every logic output as the transistor-level cells (the note on the logic path for the long benches). On the calibration deck the transistor-level cells ran through only at reltol 1e-4 with cshunt 5 fF, and that pair is the one compared. At the bench's own reltol 1e-3 they flipped two flops with no error from ngspice, while the XSPICE view ran through.
+   * - 13
+     - CI took 51.5 min, and its slowest run 22.9 min against ngspice's 30-minute limit for one run. Every deck factored with Sparse.
+     - serious
+     - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives. Each bench's cost is measured.
+     - the table of CPU time of the benches
+     - no: the wta and epsilon benches still start most sweeps from a transient operating point, and the whole run comes to about 420 CPU minutes by the single runs of the table, so it was not made
+   * - 14
+     - On an exact tie of two or three pixels two or three winner lines were high, while the port table promises a one-hot winner.
+     - moderate
+     - The logic keeps the leftmost win line.
+     - logic testbench, every tie of 2 to 8 from every first position; the channel's tie_rows row (a two-pixel tie at every corner)
+     - the logic testbench passes on both views, and tie_rows is 2 of 2 at tt (`signoff sim signoff/bronze_spot.toml channel --corner tt --samples 0`); the other corners wait for the whole run
+   * - 15
+     - The epsilon and calibration benches reached their operating points only by ngspice's transient fallback, and the epsilon bench lost a sweep point at slow_cold and fast_hot, so epsilon_adaptation was not measured there.
+     - moderate
+     - Not found yet. The calibration bench now finds its operating point by gmin stepping at tt. cshunt 1 fF carries it through at slow_cold, where KLU at reltol 1e-3 stopped on 'timestep too small' (see the note on that failure).
+     - every bench's log; the epsilon bench at every corner
+     - no: the epsilon and wta benches still start most sweeps from a transient operating point, and epsilon_adaptation stays pending at slow_cold and fast_hot
+   * - 16
+     - The epsilon transistor's gate is at vdda, so epsilon follows the analog supply, and how far it moves over 3.0 to 3.6 V after a calibration at 3.3 V was not known.
+     - moderate
+     - The crossings run epsilon at the code in use against vdda at tt.
+     - the crossings record
+     - no: the run is not made yet (see the crossings record)
+   * - 17
+     - Ties wider than three gave no winner, because the shared tail current in each cell fell below the 1.1 uA sink. A spot saturated at 2.4 V over five pixels failed the same way.
+     - serious
+     - Each WTA cell compares its copy with a second sink of 0.8 tails (0.4 uA) and brings the result out as share through one more level_down. The logic keeps the leftmost win line, or the leftmost share line when no win line is high and a pixel passed. The 1.1 uA sink and the winner resolution are unchanged.
+     - logic testbench, ties of 2 to 8; the channel's tie_rows row (a spot saturated over five pixels) and bright_spot row
+     - the logic testbench passes on both views, and tie_rows and bright_spot hold at tt (same run as finding 14); the other corners wait for the whole run
+   * - 18
+     - The wta bench probed device currents inside the slice, which the extracted slice renumbers, so every run would be void.
+     - moderate
+     - Benches in CI read only nets. Device currents come from a recorded run with --schematic where a review needs them.
+     - the wta bench on the extracted slice
+     - at tt without mismatch: the wta bench on the extracted slice needed a 36 mV lead (`signoff sim signoff/bronze_spot.toml wta --corner tt --samples 0`); the corners and samples wait for the whole run
+   * - 19
+     - With the logic at transistor level in every long bench, the CPU plan came to 250 to 270 CPU minutes, over the 240 that 8 cores give in 30 minutes.
+     - serious
+     - As for finding 12, the logic runs as XSPICE primitives except in supply and powerdown, and each bench's cost is measured.
+     - the table of CPU time of the benches
+     - no: as for finding 13
+   * - 20
+     - The comparator's clamp is a feedback loop with high-impedance poles at amp and at the node, and no run showed its stability.
+     - moderate
+     - The clamp bench opens the loop at amp with a voltage and a current injection, keeps the closed loop's operating point, and gives the least phase margin over eleven net node currents of both signs (clamp_stability, at least 45 degrees).
+     - the clamp bench at every corner and at the crossings
+     - yes: 50.15 degrees at tt, 52.27 at slow_cold and 54.99 at fast_hot (`signoff sim signoff/bronze_spot.toml clamp --corner CORNER`), 51.6 to 57.4 at the crossings

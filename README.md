@@ -40,7 +40,7 @@ The start-up bench's vbn load was raised afterwards to the comparators' new gate
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of these machines), ngspice 45, Yosys, Icarus Verilog, GNU make and Python 3 with pip. `signoff` is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs these tools on the PATH: `signoff` (the sign-off command of these machines), ngspice 45, Yosys, Icarus Verilog, KLayout (the slice's drawing and DRC), Netgen (the slice's LVS), GNU make and Python 3 with pip. `signoff` is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -49,7 +49,7 @@ make channel    # main job: the channel bench at tt, printing the three row deci
 make test       # the tests: Python measurement tests and the logic testbench
 ```
 
-`make channel` installs the Python packages, synthesises the logic and runs `signoff sim signoff/bronze_spot.toml channel --corner tt --samples 0`. `signoff run signoff/bronze_spot.toml` runs every bench at every corner, and .ci/run does that after the tests.
+`make channel` installs the Python packages, synthesises the logic and runs `signoff sim signoff/bronze_spot.toml channel --corner tt --samples 0`. `signoff run signoff/bronze_spot.toml` runs every bench at every corner, and `signoff run signoff/slice.toml` checks the drawn slice (DRC, LVS, extraction, its own row and a planted layout fault). .ci/run does both after the tests. `make crossings` runs each block's shortest bench where process, supplies and temperature move apart (see the crossings record in doc/); it is not part of CI.
 
 ## Layout of the project
 
@@ -59,7 +59,8 @@ make test       # the tests: Python measurement tests and the logic testbench
 | rtl/ | the calibration logic in SystemVerilog |
 | benches/ | ngspice decks, one a locked row's figure |
 | bronze_spot/ | measurement code that turns a bench's record into figures, and the clamp bench, which writes and runs its own decks |
-| scripts/ | synthesis and the logic's transistor-level and XSPICE netlists |
+| scripts/ | synthesis, the logic's transistor-level and XSPICE netlists, and the slice layout and its picture |
+| crossings/ | the configuration of the crossing runs, outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the logic testbench, test cases and planted faults |
-| doc/ | the logic, the design review table, design failures and CPU times |
+| doc/ | the logic and its path in the long benches, the slice layout, the design review table, the crossings, design failures and CPU times |
