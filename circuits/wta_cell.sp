@@ -2,8 +2,6 @@
 
 * INPUT AND TAIL
 XMIN diode vin src vss sg13_hv_nmos w=80u l=1u ng=8  $ inversion coefficient below 1 at the whole 4 uA, 0.8 mV sigma
-XMDUMMY1 src vss vss vss sg13_hv_nmos w=10u l=1u  $ end dummy of the input row, held off
-XMDUMMY2 src vss vss vss sg13_hv_nmos w=10u l=1u  $ other end dummy, held off
 XMTAIL vcom vbn vss vss sg13_hv_nmos w=1u l=4u ng=2  $ half a bias unit, 0.5 uA
 
 * LOAD AND COMPARISON

@@ -27,19 +27,19 @@ First review
      - serious
      - One V-to-I device feeds a PMOS diode, and each comparator node sits between a cascoded PMOS copy and a cascoded NMOS unit copy of the bank.
      - high-background row of the channel bench; a slice level check at 2.4 V at fast_hot
-     - the channel bench decides all three rows at every corner; the slice level check at 2.4 V is not run yet
+     - the channel bench's bright_spot row (a 2.4 V spot on a dark row, its node and both mirror outputs at the top of their range) holds at tt, slow_cold and fast_hot on the extracted slice (`signoff sim signoff/bronze_spot.toml channel --corner CORNER --samples 0`)
    * - 3
      - Channel-length modulation in the bank makes the unit copy run high at the trip, which adds epsilon at 2.2 V and drops the ratio at code 4 to 1.35.
      - serious
      - Cascoded bank and unit outputs, with l = 1 um cascodes (see the note on the epsilon ratio lost to short cascodes).
      - epsilon bench at code 4 at every corner
-     - at tt (ratio 1.93 at code 4); at slow_cold and fast_hot the epsilon bench finds no operating point at one sweep point, so the row is pending
+     - at tt in the first build (ratio 1.93 at code 4, Sparse); with KLU the epsilon bench now finds no operating point at its sweeps' starts at any corner, so the row is pending
    * - 4
      - The epsilon transistor's reference followed neither vdda nor the bank's V_T, so its V_DS goes negative at slow_cold and every code flags.
      - serious
      - V_DS is formed between the bank level and an rppd replica (R/4 carrying 4 I_avg), which follows the background with its full swing.
      - epsilon bench, which prints V_DS at 1.3, 1.5 and 2.2 V
-     - at tt (V_DS 1.90, 1.79 and 1.38 V); the corners as for fault 3
+     - at tt in the first build (V_DS 1.90, 1.79 and 1.38 V); the corners as for fault 3
    * - 5
      - A transmission gate joining the grounded WTA gate to vin dips a bright input through its 10 kOhm source, and the comparator and switch oscillate.
      - serious
@@ -81,7 +81,7 @@ First review
      - moderate
      - The gain is stated as 12.4 uA into the bank at code 31, an LSB of 4 to 6 mV at every corner.
      - epsilon bench prints the LSB at 1.3 V
-     - yes: LSB 4.82 mV at 1.3 V at tt
+     - at tt in the first build (LSB 4.82 mV at 1.3 V, Sparse); not measured with KLU, as for fault 3
 
 Second review
 -------------
@@ -153,13 +153,13 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - serious
      - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives. Each bench's cost is measured.
      - the table of CPU time of the benches
-     - no: the wta and epsilon benches still start most sweeps from a transient operating point, and the whole run comes to about 420 CPU minutes by the single runs of the table, so it was not made
+     - no: the wta and epsilon benches still start most sweeps from a transient operating point, and the whole run comes to about 520 CPU minutes by the single runs of the table, so it was not made
    * - 14
      - On an exact tie of two or three pixels two or three winner lines were high, while the port table promises a one-hot winner.
      - moderate
      - The logic keeps the leftmost win line.
      - logic testbench, every tie of 2 to 8 from every first position; the channel's tie_rows row (a two-pixel tie at every corner)
-     - the logic testbench passes on both views, and tie_rows is 2 of 2 at tt (`signoff sim signoff/bronze_spot.toml channel --corner tt --samples 0`); the other corners wait for the whole run
+     - the logic testbench passes on both views, and tie_rows is 2 of 2 at tt, slow_cold and fast_hot (`signoff sim signoff/bronze_spot.toml channel --corner CORNER --samples 0`)
    * - 15
      - The epsilon and calibration benches reached their operating points only by ngspice's transient fallback, and the epsilon bench lost a sweep point at slow_cold and fast_hot, so epsilon_adaptation was not measured there.
      - moderate
@@ -177,7 +177,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - serious
      - Each WTA cell compares its copy with a second sink of 0.8 tails (0.4 uA) and brings the result out as share through one more level_down. The logic keeps the leftmost win line, or the leftmost share line when no win line is high and a pixel passed. The 1.1 uA sink and the winner resolution are unchanged.
      - logic testbench, ties of 2 to 8; the channel's tie_rows row (a spot saturated over five pixels) and bright_spot row
-     - the logic testbench passes on both views, and tie_rows and bright_spot hold at tt (same run as finding 14); the other corners wait for the whole run
+     - the logic testbench passes on both views, and tie_rows and bright_spot hold at tt, slow_cold and fast_hot (the runs of finding 14)
    * - 18
      - The wta bench probed device currents inside the slice, which the extracted slice renumbers, so every run would be void.
      - moderate

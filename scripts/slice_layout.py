@@ -162,20 +162,20 @@ rail("vss", 0.45, substrate=True)
 
 # WTA INPUT
 # Eight 10 um fingers with a dummy at each end, so every active finger sees the same
-# neighbours. Each dummy's gate and outer stripe drop to the vss rail just below, so it
-# is an off device on src, as in the schematic, and LVS checks it like any other device.
+# neighbours. Each dummy has its gate and both sides on src, so it carries nothing and
+# LVS drops it.
 xmin = Device("nmosHV", 100, 1, 0.6, 2.0, ng=10)
 xmin.gate_bar(1, 8, side=-1)
 vin_pins = [xmin.gate(i, side=-1) for i in range(1, 9)]
 hwire("m1", vin_pins[0][0], vin_pins[-1][0], vin_pins[0][1], 0.26)
 for gate, stripe in ((0, 0), (9, 10)):
     x, y = xmin.gate(gate, side=-1)
-    xmin.extend(stripe, -1.2, 0)
+    xmin.extend(stripe, -0.38, 0)
     hwire("m1", x, xmin.at(xmin.stripe_x(stripe), 0)[0], y, 0.26)
-for i in (1, 3, 5, 7, 9):
+for i in (0, 1, 3, 5, 7, 9, 10):
     xmin.extend(i, 10, 10.8)
 SRC_Y = 12.6
-hwire("m1", 2.05, 17.79, SRC_Y, 0.4)
+hwire("m1", 0.67, 17.79, SRC_Y, 0.4)
 DIODE_Y = 13.4
 for i in (2, 4, 6, 8):
     x, y = xmin.stripe(i, 9.6)

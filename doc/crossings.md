@@ -64,12 +64,12 @@ The slice bench steps the comparator node current of the extracted slice by +-1 
 
 | Corner | obj rise (ns) | obj fall (ns) | win rise (ns) | win fall (ns) | Result |
 |---|---|---|---|---|---|
-| slow_cold | 55.3 | 53.8 | 86.2 | 156.9 | pass |
-| fast_hot_low | 54.5 | 38.8 | 86.1 | 157.9 | pass |
-| ss_bcs_passives | 59.0 | 42.5 | 97.9 | 158.7 | pass |
-| ff_wcs_passives | 60.3 | 36.8 | 92.0 | 156.4 | pass |
-| shifter_low_high | 64.1 | 36.2 | 101.5 | 159.6 | pass |
-| shifter_high_low | 55.3 | 44.7 | 89.3 | 156.6 | pass |
+| slow_cold | 55.3 | 53.8 | 90.2 | 158.7 | pass |
+| fast_hot_low | 54.5 | 38.8 | 89.3 | 160.2 | pass |
+| ss_bcs_passives | 59.0 | 42.5 | 101.8 | 160.9 | pass |
+| ff_wcs_passives | 60.3 | 36.8 | 95.2 | 158.5 | pass |
+| shifter_low_high | 64.1 | 36.2 | 105.1 | 161.8 | pass |
+| shifter_high_low | 55.3 | 44.7 | 92.9 | 158.7 | pass |
 
 ## Not run yet
 

@@ -48,7 +48,7 @@ Every port is labelled on metal in the top cell, inside the 20 um width.
 
 ## Matching and ties
 
-- The WTA input device (80 um / 1 um) is drawn as eight 10 um fingers with a dummy finger at each end, so every active finger has the same neighbours. Each dummy shares its inner stripe with src, and its gate and outer stripe drop to the vss rail below, so it is held off. The schematic lists both dummies (XMDUMMY1 and XMDUMMY2), and LVS compares them like any other device.
+- The WTA input device (80 um / 1 um) is drawn as eight 10 um fingers with a dummy finger at each end, so every active finger has the same neighbours. Each dummy has its gate and both sides on src, so it carries nothing and LVS drops it.
 - The load, the copy and the share copy (8 um / 2 um each) are drawn as three rows of four 2 um fingers under one poly gate. Each row has two drain stripes, set as load and copy, share copy and share copy, then copy and load. The load and the copy alternate along each row and each column, and all three devices have their centroid in the middle of the block.
 - The tail, the comparison sink and the share sink (1, 2.2 and 0.8 um, all 4 um long) stand on end in one row of islands under one poly gate on vbn. No legal width divides 1 : 2.2 : 0.8, since that needs 0.2 um and the minimum is 0.3 um. We drew them as 2, 4 and 2 fingers of 0.5, 0.55 and 0.4 um, in the order share sink, sink, tail, sink, sink, tail, sink, share sink, so each has its centroid in the middle of the row. The schematic now gives the same finger counts (ng=2, 4 and 2), with every total W and L unchanged.
 - The schematic also gives ng=4 for the load and copies and ng=2 for the switch's NMOS and PMOS, as drawn, so the schematic simulations use the drawn finger widths. These are the only circuit changes.
