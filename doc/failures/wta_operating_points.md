@@ -1,0 +1,20 @@
+# WTA bench operating points with KLU
+
+The wta bench solves a fresh operating point at the start of each of its 72 DC sweeps. On the extracted slice with KLU, most of these fail dynamic gmin, true gmin and source stepping, and are found only by ngspice's transient fallback. In `signoff sim signoff/bronze_spot.toml wta --corner tt --samples 0` (extracted slice, before any change) 56 of the 72 sweeps fell back and the run took 756 s. The figures were still right (lead needed 36 mV, worst case 1.85 V with two enabled cells).
+
+## Cause
+
+We ran the deck that signoff wrote with plain ngspice, changing one thing at a time. Every sweep's first Newton step from zero ends with KLU reporting a singular matrix, and it does so again when an operating point is repeated from a converged one, so starting a sweep from the last solution cannot help. Sparse converges by dynamic gmin stepping alone in the three cases we tried (1.85 V with eight cells enabled at positions 0 and 3, 1.36 V with three enabled at position 0), in about 1.5 s an operating point. Two parts of the netlist defeat KLU:
+
+- The kit's MIM capacitor model puts 55 mOhm in series with the capacitor, and the comparator's clamp capacitor (XCfeedback, cap_cmim) is one. Replacing it in the extracted netlist by a plain 6 fF capacitor, or giving the series resistor 1 kOhm, let dynamic gmin stepping converge in every case with all eight cells enabled.
+- In a disabled cell the gating switch is open, so src and the input diode node are held only by leakage. With three cells enabled at 1.36 V (position 0) the fallback remained even without the MIM resistor, and Sparse converged there by gmin stepping.
+
+Solver options are no cure. `.option pivrel=1` (KLU's pivot threshold) cured the enabled cases at 1.36 V but not those with disabled cells, and at 1.85 V it broke the operating point of the transient check, which converged with the default pivrel. pivrel 0.5 and 0.1 failed where 1 passed. gminsteps=0, noopiter, spice3 gmin stepping with 100 steps and itl1=2000 each still fell back. gshunt of 1e-12 avoided the fallback only through slow source stepping, and 1e-9 moved vbn by 2 mV.
+
+## Tried: one sweep for all cases
+
+A version of the bench replaces the 32 switched resistors by B-source conductances driven from one swept source, so that one DC sweep runs every case and each point starts from the one before. Its post script splits the sweep by case nets. The first 400 points (four cases) ran in 9 s with one gmin-stepped operating point and gave the same 34 mV as the per-sweep bench. Over the whole sweep, though, KLU again reported singular matrices at some case changes. ngspice then solves a fresh operating point there, and where its transient fallback also fails the whole sweep stops (at 1.36 V between positions with two or three enabled cells, with 1, 10 and 60 blend points a case and itl2 up to 300). A loop that restarts the sweep at the failed point was started but not finished, so the bench keeps its 72 sweeps.
+
+## Status
+
+Open. The likely fixes are a restarting single sweep as above, or a comparator capacitor without the kit's series resistor (a change of the slice and its layout). Sparse would converge today, but the benches factor with KLU.
