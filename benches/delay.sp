@@ -5,17 +5,22 @@
 * SOLVER
 * The delays are read on the record's 10 ns grid, far coarser than what reltol 1e-3
 * moves an edge, and it halves the cost as on the channel bench.
-* cshunt puts 1 fF on every node. Without it the calibration bench stopped on 'timestep
-* too small' at slow_cold, 170 ns into a row change, and with it the run went through.
-.option reltol=1e-3 cshunt=1f
+* With KLU, a step that fails to converge can leave NaN in every node, and the run then
+* stops on 'timestep too small' (see the failure note on that stop). chgtol 1e-15 puts
+* the fF nodes of the comparators under truncation-error control, so their flips take
+* short steps and rarely fail, and cshunt puts 1 fF on every node.
+.option reltol=1e-3 cshunt=1f chgtol=1e-15
 
 * SUPPLIES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* The run starts from zero with uic and ramps the supplies in 100 ns with pd high, as the
+* chip powers up. In power-down, mismatch samples of the calibration bench found no
+* operating point with KLU, even by the transient fallback.
+Vdda vdda 0 pwl(0 0 100n {vdd})
+Vddd vddd 0 pwl(0 0 100n {vddd})
 
 * CLOCK AND POWER-DOWN
 Vclk clksrc 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
-Vpd pdsrc 0 pwl(0 {vddd} 0.52u {vddd} 0.521u 0)
+Vpd pdsrc 0 pwl(0 0 100n {vddd} 0.52u {vddd} 0.521u 0)
 Xdrv_clk clk clksrc vddd 0 sg13g2_buf_1
 Xdrv_pd pd pdsrc vddd 0 sg13g2_buf_1
 
@@ -77,7 +82,7 @@ Xl_fail lfail cal_fail vddd 0 sg13g2_buf_1
 save pd winner0 winner1 winner2 winner3 winner4 winner5 winner6 winner7
 + no_object cal_done cal_fail code0 code1 code2 code3 code4 p0 p1 p2 p3 p4 p5 p6 p7
 * The 10 ns step sets the grid of the delays. In a wake run it cost 3 % of CPU against a 50 ns cap.
-tran 10n 23u
+tran 10n 23u uic
 linearize
 set wr_vecnames
 set wr_singlescale

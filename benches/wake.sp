@@ -6,18 +6,23 @@
 * The rows are decided at whole-row times and the logic's edges come from its own
 * primitives, so reltol 1e-3 holds the decisions of 1e-4 at about half the cost
 * (channel bench at tt on the extracted slice, 4.8 against 8.7 CPU minutes).
-* cshunt puts 1 fF on every node. Without it the calibration bench stopped on 'timestep
-* too small' at slow_cold, 170 ns into a row change, and with it the run went through.
-.option reltol=1e-3 cshunt=1f
+* With KLU, a step that fails to converge can leave NaN in every node, and the run then
+* stops on 'timestep too small' (see the failure note on that stop). chgtol 1e-15 puts
+* the fF nodes of the comparators under truncation-error control, so their flips take
+* short steps and rarely fail, and cshunt puts 1 fF on every node.
+.option reltol=1e-3 cshunt=1f chgtol=1e-15
 
 * SUPPLIES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* The run starts from zero with uic and ramps the supplies in 100 ns with pd high, as the
+* chip powers up. In power-down, mismatch samples of the calibration bench found no
+* operating point with KLU, even by the transient fallback.
+Vdda vdda 0 pwl(0 0 100n {vdd})
+Vddd vddd 0 pwl(0 0 100n {vddd})
 
 * CLOCK AND POWER-DOWN
 * pd falls 20 ns after a clock edge, the worst phase for its synchroniser.
 Vclk clksrc 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
-Vpd pdsrc 0 pwl(0 {vddd} 0.52u {vddd} 0.521u 0)
+Vpd pdsrc 0 pwl(0 0 100n {vddd} 0.52u {vddd} 0.521u 0)
 Xdrv_clk clk clksrc vddd 0 sg13g2_buf_1
 Xdrv_pd pd pdsrc vddd 0 sg13g2_buf_1
 
@@ -77,7 +82,7 @@ Xl_fail lfail cal_fail vddd 0 sg13g2_buf_1
 .control
 save pd winner0 winner1 winner2 winner3 winner4 winner5 winner6 winner7
 + no_object cal_done cal_fail code0 code1 code2 code3 code4 p0 p1 p2 p3 p4 p5 p6 p7
-tran 50n 17.5u
+tran 50n 17.5u uic
 linearize
 set wr_vecnames
 set wr_singlescale

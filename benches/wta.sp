@@ -1,5 +1,11 @@
 Bronze-Spot winner-take-all resolution
 
+* SOLVER
+* Sparse, not KLU: each of the 72 sweeps solves a fresh operating point, and with KLU most
+* of them ended in ngspice's transient fallback, a run took about 13 minutes and some
+* mismatch samples lost their figures (see the note on the WTA operating points).
+* Sparse finds every one by gmin stepping, and the run takes about 3 minutes.
+.option sparse
 
 * SUPPLIES AND BIAS
 Vdda vdda 0 {vdd}

@@ -13,7 +13,8 @@ END = re.compile(r"^\d+ cases passed, \d+ missed$")
 def read_log(path):
     """Figures of one testbench log; a log that did not finish or lacks a figure is refused."""
     try:
-        lines = open(path).read().splitlines()
+        with open(path) as log:
+            lines = log.read().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
     found = {}

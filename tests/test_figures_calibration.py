@@ -15,6 +15,7 @@ STEP = 10e-9
 EDGE = 20e-9
 END = 29.25e-6
 RELEASE = 0.52e-6
+RAMP = 0.1e-6
 DONE = 16.5e-6
 
 
@@ -38,7 +39,7 @@ def record(missed=(), neighbour=(), done=DONE, fail=False):
     A row in neighbour raises the pixel next to the object instead of the object.
     """
     time = np.arange(0, END + STEP / 2, STEP)
-    table = {"time": time, "pd": np.where(time < RELEASE, SUPPLY, 0.0)}
+    table = {"time": time, "pd": np.where((time >= RAMP) & (time < RELEASE), SUPPLY, 0.0)}
     table["cal_done"] = level(time, done) if done is not None else np.zeros_like(time)
     table["cal_fail"] = level(time, done) if fail and done is not None else np.zeros_like(time)
     table["no_object"] = np.where(time < calibration.DARK_END + 50e-9, SUPPLY, 0.0)
@@ -162,9 +163,20 @@ class CalibrationFiguresTest(unittest.TestCase):
 
     def test_pd_that_never_falls_fails(self):
         table = record()
-        table["pd"] = np.full_like(table["time"], SUPPLY)
+        table["pd"] = np.where(table["time"] >= RAMP, SUPPLY, 0.0)
         with self.assertRaises(MeasureError):
             self.run_figures(table)
+
+    def test_pd_that_is_never_high_fails(self):
+        table = record()
+        table["pd"] = np.zeros_like(table["time"])
+        with self.assertRaises(MeasureError):
+            self.run_figures(table)
+
+    def test_release_is_the_fall_after_the_ramp(self):
+        table = record()
+        release = calibration.release_time(table, SUPPLY)
+        self.assertAlmostEqual(release * 1e6, RELEASE * 1e6, delta=STEP * 1e6)
 
 
 if __name__ == "__main__":

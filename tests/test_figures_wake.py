@@ -23,7 +23,7 @@ DONE = 16.5e-6
 def record(release=RELEASE, done=DONE, decided=DONE, winner=4, fail=False):
     """Outputs that show winner from decided on, with cal_done from done."""
     time = np.arange(0, END + STEP / 2, STEP)
-    table = {"time": time, "pd": np.where(time < release, SUPPLY, 0.0)}
+    table = {"time": time, "pd": np.where((time >= 0.1e-6) & (time < release), SUPPLY, 0.0)}
     table["cal_done"] = np.where(time >= done, SUPPLY, 0.0)
     table["cal_fail"] = np.where(time >= done, SUPPLY, 0.0) if fail else np.zeros_like(time)
     for bit in range(5):

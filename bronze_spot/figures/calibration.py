@@ -30,16 +30,21 @@ def crossing(time, wave, level, index):
 
 
 def release_time(table, supply):
-    """Time at which pd falls through half the logic supply at the channel's pin."""
+    """Time at which pd falls through half the logic supply at the channel's pin.
+
+    The benches power up with pd rising along the supply ramp, so the release is the
+    first fall after pd has been high.
+    """
     time = column(table, "time")
     pd = column(table, "pd")
     level = supply / 2
-    if pd[0] <= level:
-        raise MeasureError("pd is not high at the start of the record")
-    low = np.nonzero(pd <= level)[0]
+    high = np.nonzero(pd > level)[0]
+    if not high.size:
+        raise MeasureError("pd is never high")
+    low = np.nonzero(pd[high[0]:] <= level)[0]
     if not low.size:
         raise MeasureError("pd never falls")
-    return crossing(time, pd, level, low[0])
+    return crossing(time, pd, level, high[0] + low[0])
 
 
 def first_high(table, name, supply, start):

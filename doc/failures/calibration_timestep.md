@@ -1,20 +1,30 @@
-# Calibration and channel stopping on "timestep too small" at slow_cold
+# Long benches stopping on "timestep too small"
 
-The calibration bench with the extracted slice and the XSPICE logic ran through at tt, but at slow_cold without mismatch it stopped at 27.17 us with "Timestep too small" (`signoff sim signoff/bronze_spot.toml calibration --corner slow_cold --samples 0`, reltol 1e-3, gear, KLU). That is 170 ns after the object moved from pixel 4 to pixel 5 in the 2.2 V rows, while the comparators of both pixels switch. ngspice halved the step down to 6e-20 s and named no node ("cause unrecorded"), so no node was found.
+With KLU at reltol 1e-3 and cshunt 1 fF, the long benches that run the XSPICE logic stopped on "Timestep too small" with no node named ("cause unrecorded"). In the sign-off run of the extracted slice, 14 of the 15 calibration runs stopped this way or found no operating point, and the delay bench stopped at slow_cold at 1.035 us, so decision_delay was not measured there.
 
-Copies of the deck at slow_cold, each changed in one setting, ran as follows (scratch configuration, not kept):
+## Cause
 
-| Change | Result | Wall time |
-|---|---|---|
-| none | stops at 27.17 us | 349 s to the stop |
-| `cshunt=1f` | runs through, code 3, dark_no_object 1, objects 8 and 8 | 358 s |
-| reltol 1e-4 | runs through, the same figures | 667 s |
-| Sparse in place of KLU | runs through, the same figures | 1639 s |
+Every stop we looked at came while a comparator was flipping: slice 4 at 20.32 us in tt sample 1 (its object row), slice 0 at 10.66 us in tt sample 2 (a search step), and all eight comparators at once at 1.035 us in the delay bench at slow_cold, just after pd falls. The runs were repeated with plain ngspice on the decks that signoff wrote, and each stopped at the same time again.
 
-At tt, two other copies stopped the same way, one with 13 ns pixel edges in place of 20 ns (at 17.30 us) and one with method=trap (at 22.61 us).
+With `set ngdebug` the delay deck reports "non-convergence, node xdrv_pd.net1 is nan" from the failing step on, and a failed operating point of a calibration sample printed -nan on every node. So once one Newton step goes wrong, the solution holds NaN. ngspice then cuts the step by eight and starts again from the last iterate, not from the last accepted point. The kit's MOS models are compiled Verilog-A, which load at that iterate, and KLU refactors with the pivot order of its last full factorization, which it renews only on an exactly zero pivot. The NaN therefore never leaves, and the step is cut to its minimum (6.25e-20 s with a 50 ns maximum step).
 
-We take the cause to be the solver's and not the circuit's, since Sparse, a tighter tolerance or 1 fF on every node carries that run through with the same decisions. Sparse and reltol 1e-4 cost two to five times as much, so we tried cshunt first.
+The step that goes wrong is a long one through a flip. Our benches' fF nodes carry charges far below ngspice's default chgtol of 1e-14 C, so their truncation error hardly limits the step, and the flips were taken in steps of 5 to 10 ns.
 
-The long benches that run the XSPICE logic (channel, calibration, delay and wake) therefore add `cshunt=1f` to their reltol 1e-3. 1 fF is small beside the wire loads of 8 to 100 fF that the channel carries between blocks, and it can only slow an edge. With it the wake bench also ran through at slow_cold (`signoff sim signoff/bronze_spot.toml wake --corner slow_cold --samples 0`, 16.025 us). The delay bench, though, stopped the same way at slow_cold at 1.035 us, just after pd falls (`signoff sim signoff/bronze_spot.toml delay --corner slow_cold --samples 0`), so decision_delay is not measured there now. The channel bench ran through at slow_cold with 1 fF on the drawing of today (3 rows, both ties and the bright spot right).
+## What was tried
 
-The margin is thin. While the WTA input's dummies were held off in the drawing (see the note on those dummies), the channel bench stopped the same way at slow_cold at 20.07 us with 1 fF and ran through with 2 fF, but with 2 fF the calibration and wake benches stopped at 1.03 us, just after pd falls. The cause of the step collapse with KLU at reltol 1e-3 is not found, and cshunt is a workaround, not a fix. The benches at slow_cold with mismatch have not run with it.
+Each change was run on the failing decks (delay at slow_cold to 1.1 us, tt samples 1 and 2 past their stops).
+
+| Change | Result |
+|---|---|
+| itl4 = 100, gmin 1e-10 | stops at the same time |
+| gshunt 1e-12, rshunt 1e12 | tt sample 1 stops at 10.66 us instead |
+| the clamp capacitor (cap_cmim, 55 mOhm in series) as a plain 6.3 fF capacitor | tt sample 2 stops at 10.62 us |
+| cshunt 2 fF | tt samples 1 and 2 run through, delay at slow_cold stops at 22.36 us |
+| maximum step 20 ns | tt samples 1 and 2 run through |
+| chgtol 1e-15 | tt samples 1, 2 and 5 and the delay deck run through, with about 40 % more time points; tt samples 3 and 4 then found no operating point, even by the transient fallback |
+
+## Fix
+
+The four long benches (channel, calibration, delay, wake) set chgtol 1e-15, so the comparators' flips take short steps, and start from zero with uic while the supplies ramp in 100 ns with pd high, as the chip powers up, instead of solving an operating point in power-down. The post scripts read the release as the first fall of pd after it has been high.
+
+With both, every run we made went through: calibration at tt with its five samples (577 to 641 s a run, three at a time, 24,300 to 25,800 time points, every row met), and the delay bench at tt, slow_cold and fast_hot (winner_ns 220, 470 and 130, 343 to 363 s a run). The rest of the corners and samples run in the sign-off run. The cause lies in ngspice's recovery and not in the circuit, and the settings only make a failed step rare, so a new stop of this kind points here first.

@@ -15,6 +15,6 @@ Solver options are no cure. `.option pivrel=1` (KLU's pivot threshold) cured the
 
 A version of the bench replaces the 32 switched resistors by B-source conductances driven from one swept source, so that one DC sweep runs every case and each point starts from the one before. Its post script splits the sweep by case nets. The first 400 points (four cases) ran in 9 s with one gmin-stepped operating point and gave the same 34 mV as the per-sweep bench. Over the whole sweep, though, KLU again reported singular matrices at some case changes. ngspice then solves a fresh operating point there, and where its transient fallback also fails the whole sweep stops (at 1.36 V between positions with two or three enabled cells, with 1, 10 and 60 blend points a case and itl2 up to 300). A loop that restarts the sweep at the failed point was started but not finished, so the bench keeps its 72 sweeps.
 
-## Status
+## Fix
 
-Open. The likely fixes are a restarting single sweep as above, or a comparator capacitor without the kit's series resistor (a change of the slice and its layout). Sparse would converge today, but the benches factor with KLU.
+The wta bench factors with Sparse (`.option sparse` in the deck, after the configuration's options). Its operating points are DC solutions of a small netlist, where Sparse costs little, and KLU did not hold its figures. With Sparse every one of the 72 sweeps and the transient check found its operating point by dynamic gmin stepping, and `signoff sim signoff/bronze_spot.toml wta --corner tt --samples 0` took 169 s on the extracted slice, with the same figures as before (lead needed 36 mV, worst case 1.85 V with two enabled cells at position 0, vcom 1.033 V). A restarting single sweep and a comparator capacitor without the kit's series resistor were not needed and were not pursued.
