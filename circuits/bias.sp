@@ -14,10 +14,13 @@ XMNCP vcp vbn vss vss sg13_hv_nmos w=4u l=4u  $ a quarter of the reference curre
 XMPCP vcp vcp vdda vdda sg13_hv_pmos w=1u l=9u  $ l=9u gives vcp = vdda - 1.82 V in the startup bench at tt, schematic
 
 * START-UP
-* The sense node started is charged only by a copy of the loop current and holds it on a MOS gate.
-* It is cleared in power-down and starts at zero on a supply ramp, so the injector runs until the loop conducts.
-* A loop that collapses with pd low and vdda up is not restarted until the next pd cycle or supply ramp.
+* The sense node started is pulled up by an eighth of the reference current against a weak sink,
+* so the injector runs while the reference is below about 2 uA: after a supply ramp, after
+* power-down, and after a collapse of the loop. The sink also gives the node a DC level.
+* A long sink gated from vdda or pdb couples their edges into started and holds the injector
+* off, so the sink is a PMOS with its gate on vss, in a well of its own on started.
 XMSENSE started vp vdda vdda sg13_hv_pmos w=2u l=4u  $ an eighth of the reference current is enough to pull the node up
+XMSINK vss vss started started sg13_hv_pmos w=0.3u l=100u  $ 0.27 to 0.31 uA at the corners, under half the sense copy at every crossing
 XMHOLD vss started vss vss sg13_hv_nmos w=5u l=5u  $ gate area large against the injector gate, so vdda ramps couple little in
 XMCLEAR started pd vss vss sg13_hv_nmos w=1u l=1u  $ small, only discharges the hold gate
 XMGATE start_supply pd vdda vdda sg13_hv_pmos w=1u l=1u  $ four times the injector's W/L, so it drops little
