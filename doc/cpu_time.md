@@ -7,7 +7,7 @@ The benches now run with KLU, the long benches at reltol 1e-3 with the logic as 
 | calibration | 15 | tt | 429 | 17,442 time points, 5,106 of them rejected; 87 % of the time goes to loading the device models |
 | calibration | | slow_cold, with cshunt 1 fF | 358 | without cshunt the run stopped at 27.2 us (see the note on the calibration stopping on "timestep too small") |
 | wta | 24 | tt | 1092 | 42 of the first 59 sweeps found their operating point only by ngspice's transient fallback |
-| epsilon | 3 | tt | 1388 | nine DC sweeps of 4,572 points in all, each starting from a transient operating point |
+| epsilon | 3 | tt | 210 | nine DC sweeps of 1 mV steps, 2,295 points in all, every operating point by gmin stepping; 384 s at slow_cold and 220 s at fast_hot |
 | channel | 3 | tt | 242 | with cshunt 1 fF; 333 s before it, on a busier machine |
 | delay | 3 | tt | 295 | |
 | wake | 3 | tt | 117 | |

@@ -1,0 +1,33 @@
+# Epsilon sweeps without operating points under KLU
+
+The epsilon bench ramps pixel 0 in a DC sweep from the background upwards and reads the level where obj0 rises. Each of its nine sweeps starts from a fresh operating point. With KLU, after the sink on the bias generator's start-up node (see the note on that node), three of the nine sweeps still failed at tt, and one or two at slow_cold and fast_hot. Two causes remained, one in the slice and one in the bench.
+
+## WTA source without a DC path
+
+The source of the WTA input device (src) connects only to that device's channel and to the gating switch. While the pixel does not pass, the switch is open, and src can carry no current. Its level is then set by the leakage of the off switch and of the junctions, at fA, and the cell's load diode carries the same fA. The seven cells at the background are in that state in every sweep, and the ramped pixel's cell leaves it at the flip.
+
+Plain ngspice runs of the decks that signoff wrote, one sweep each with 1 mV steps, showed it:
+
+| Corner | Sweep | Change | Result | Wall time |
+|---|---|---|---|---|
+| slow_cold | code 4 at 1.5 V | none | stops at the flip, 1.518 V, after every fallback fails | 185 s |
+| slow_cold | code 4 at 1.5 V | 1 GOhm from src to vss in the slice | runs through, trip 1.5176 V | 16 s |
+| tt | code 4 at 1.3 V | 1 GOhm from src to vss in the slice | no operating point at the start | 185 s |
+| tt | code 4 at 1.3 V | 1 GOhm on src and on the load diode | runs through | 8 s |
+| tt | code 4 at 1.3 V | 1 TOhm on every node (rshunt) | runs through | 7 s |
+
+The slice is drawn, so the circuit's fix (a device that parks src while the switch is open) goes with its layout, and it is not made yet. Until then the epsilon decks set `rshunt=1e12`. That is about 1.5 pA on a comparator node, against 50 nA for one code of epsilon current a pixel.
+
+## Too few Newton iterations at the flip
+
+At the flip, obj0 closes the gating switch, and vcom moves from ground to 1.32 V (tt, 2.2 V background) as the ramped pixel's cell takes the whole tail current. The default of 50 Newton iterations a sweep point (itl2) was not enough for that step. With rshunt alone, the tt run (`signoff sim signoff/bronze_spot.toml epsilon --corner tt`, 6.8 minutes) lost code 4 and code 16 at 2.2 V, and slow_cold (5.8 minutes) lost code 4 at 2.2 V, each at the flip. With the gating switches held open, or held closed, for the whole sweep, code 4 at tt passed the flip in a sweep from 2.205 V, so the comparator alone was not at fault. With itl2 = 500 both tt sweeps ran through, with trips of 2.2105 V and 2.2335 V (51 s and 26 s). The decks now also set itl1 = 500 for the operating point.
+
+## Runs
+
+With both settings and the final start-up sink, `signoff sim signoff/bronze_spot.toml epsilon --corner CORNER` measured all nine trips at every corner, in 1 mV steps. Every operating point converged by dynamic gmin stepping, with no transient fallback. The figures come from the extracted slice, with the other blocks on the schematic.
+
+| Corner | ratio (code 4) | ratio, codes 16 and 31 | lsb_mv_1p3 | vds_1p3 (V) | vds_1p5 (V) | vds_2p2 (V) | Wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 1.857 | 2.194, 2.264 | 4.813 | 1.898 | 1.787 | 1.383 | 3.5 min |
+| slow_cold | 2.323 | 2.783, 2.974 | 4.532 | 1.579 | 1.470 | 1.068 | 6.4 min |
+| fast_hot | 1.743 | 1.919, 1.931 | 5.065 | 2.218 | 2.107 | 1.700 | 3.7 min |
