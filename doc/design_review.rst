@@ -33,13 +33,13 @@ First review
      - serious
      - Cascoded bank and unit outputs, with l = 1 um cascodes (see the note on the epsilon ratio lost to short cascodes).
      - epsilon bench at code 4 at every corner
-     - at tt in the first build (ratio 1.93 at code 4, Sparse); with KLU the epsilon bench now finds no operating point at its sweeps' starts at any corner, so the row is pending
+     - ratio at code 4 of 1.857 at tt, 2.323 at slow_cold and 1.743 at fast_hot on the extracted slice with KLU (`signoff sim signoff/bronze_spot.toml epsilon --corner CORNER`)
    * - 4
      - The epsilon transistor's reference followed neither vdda nor the bank's V_T, so its V_DS goes negative at slow_cold and every code flags.
      - serious
      - V_DS is formed between the bank level and an rppd replica (R/4 carrying 4 I_avg), which follows the background with its full swing.
      - epsilon bench, which prints V_DS at 1.3, 1.5 and 2.2 V
-     - at tt in the first build (V_DS 1.90, 1.79 and 1.38 V); the corners as for fault 3
+     - V_DS at 1.3, 1.5 and 2.2 V of 1.90, 1.79 and 1.38 V at tt, 1.58, 1.47 and 1.07 V at slow_cold, and 2.22, 2.11 and 1.70 V at fast_hot, from the runs of fault 3
    * - 5
      - A transmission gate joining the grounded WTA gate to vin dips a bright input through its 10 kOhm source, and the comparator and switch oscillate.
      - serious
@@ -163,15 +163,15 @@ The first build was then read and run as a whole, on this machine. Its findings 
    * - 15
      - The epsilon and calibration benches reached their operating points only by ngspice's transient fallback, and the epsilon bench lost a sweep point at slow_cold and fast_hot, so epsilon_adaptation was not measured there.
      - moderate
-     - Not found yet. The calibration bench now finds its operating point by gmin stepping at tt. cshunt 1 fF carries it through at slow_cold, where KLU at reltol 1e-3 stopped on 'timestep too small' (see the note on that failure).
+     - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open has none either, and the epsilon decks carry rshunt 1 TOhm until the slice parks it. The flips needed more Newton iterations a sweep point (see the notes on the start-up sense node and on the epsilon sweeps). The calibration bench finds its operating point by gmin stepping at tt, and cshunt 1 fF carries it through at slow_cold (see the note on that failure).
      - every bench's log; the epsilon bench at every corner
-     - no: the epsilon and wta benches still start most sweeps from a transient operating point, and epsilon_adaptation stays pending at slow_cold and fast_hot
+     - the epsilon bench measures all nine points at tt, slow_cold and fast_hot with every operating point by gmin stepping; the wta bench still starts many sweeps from a transient operating point
    * - 16
      - The epsilon transistor's gate is at vdda, so epsilon follows the analog supply, and how far it moves over 3.0 to 3.6 V after a calibration at 3.3 V was not known.
      - moderate
      - The crossings run epsilon at the code in use against vdda at tt.
      - the crossings record
-     - no: the run is not made yet (see the crossings record)
+     - at code 3 at tt, dark epsilon moves by -0.73 LSB at 3.0 V and +0.91 LSB at 3.6 V against 3.3 V (crossings record); the datasheet is not written yet
    * - 17
      - Ties wider than three gave no winner, because the shared tail current in each cell fell below the 1.1 uA sink. A spot saturated at 2.4 V over five pixels failed the same way.
      - serious

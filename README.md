@@ -14,7 +14,7 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch and WTA cell) is now drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. No whole sign-off run of this state has finished. One was started by .ci/run on a clean clone and stopped by hand after 21 minutes, because the wta and epsilon benches still spend most of their time on operating points (see the CPU time note in doc/). The figures below come from single runs, each named in the Run column, where `sim BENCH CORNER` stands for `signoff sim signoff/bronze_spot.toml BENCH --corner CORNER --samples 0`. "Extracted slice" is the source of every bench that holds slices, as above.
+The slice (comparator, gating switch and WTA cell) is now drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. No whole sign-off run of this state has finished. One was started by .ci/run on a clean clone and stopped by hand after 21 minutes, because the wta and epsilon benches then spent most of their time on operating points (the epsilon bench no longer does, see its failure note) (see the CPU time note in doc/). The figures below come from single runs, each named in the Run column, where `sim BENCH CORNER` stands for `signoff sim signoff/bronze_spot.toml BENCH --corner CORNER --samples 0`. "Extracted slice" is the source of every bench that holds slices, as above.
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
@@ -22,11 +22,11 @@ The slice (comparator, gating switch and WTA cell) is now drawn, and every bench
 | tie_rows (two-pixel tie, spot over five pixels) | at least 2 | 2 at every corner | as above | extracted slice | met |
 | bright_spot (2.4 V spot on a dark row) | at least 1 | 1 at every corner | as above | extracted slice | met |
 | winner lead needed, with mismatch | at most 60 mV | 36.5 to 40.5 mV over the eight samples at tt | `signoff sim -j 2 signoff/bronze_spot.toml wta --corner tt`, with the WTA dummies held off (a drawing since taken back) and 0.5 mV steps | extracted slice | met at tt; the stretch limit of 40 mV missed in two samples; slow_cold and fast_hot not run |
-| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | none | `sim epsilon tt` | schematic | not measured: no operating point with KLU |
+| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.743 at fast_hot (1.857 at tt, 2.323 at slow_cold), LSB 4.53 to 5.07 mV | `sim epsilon tt`, `sim epsilon slow_cold`, `sim epsilon fast_hot` | extracted slice | met at every corner |
 | no_object on a dark frame, objects at 1.5 V and 2.2 V | 1, 8, 8 | 1, 8, 8 at tt and slow_cold | `sim calibration tt` (before cshunt); at slow_cold a copy of the calibration deck with the same settings | extracted slice | met without mismatch; the samples not run |
 | decision delay | at most 500 ns | 220 ns at tt | `sim delay tt` (before cshunt) | extracted slice | met at tt; at slow_cold the run stops on "timestep too small" |
 | wake to a calibrated decision | at most 20 us | 16.03 us at tt and slow_cold | `sim wake tt`, `sim wake slow_cold` | extracted slice | met at tt and slow_cold |
-| bias start-up | at most 3 us | 0.47 us at slow_cold | `signoff sim crossings/crossings.toml startup --corner slow_cold` | schematic | met |
+| bias start-up | at most 3 us | 0.54 us at ff_wcs_passives (0.53 us at slow_cold) | `sim startup` at tt, slow_cold and fast_hot, and `signoff sim crossings/crossings.toml startup --corner CORNER` at the six crossings | schematic | met |
 | clamp phase margin | at least 45 deg | 50.15 deg at tt | `sim clamp` at tt, slow_cold (52.27) and fast_hot (54.99) | schematic | met |
 | supply current, mid-scale inputs | at most 500 uA | 269.8 uA | `sim supply tt` | extracted slice | met |
 | power-down current | at most 2 uA | 1.422 uA | `sim powerdown fast_hot` | extracted slice | met |

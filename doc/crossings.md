@@ -71,7 +71,20 @@ The slice bench steps the comparator node current of the extracted slice by +-1 
 | shifter_low_high | 64.1 | 36.2 | 105.1 | 161.8 | pass |
 | shifter_high_low | 55.3 | 44.7 | 92.9 | 158.7 | pass |
 
+## Epsilon at the code in use
+
+The epsilon transistor's gate is at vdda (pdb), so epsilon and its LSB follow the analog supply, while calibration sets the code at one supply only. benches/epsilon_code_in_use.sp holds code 3, the result of a calibration at 3.3 V at tt, and ramps pixel 0 against backgrounds of 1.3, 1.5 and 2.2 V as the epsilon bench does, with the same row netlist (benches/epsilon_row.inc). In each run it also measures code 3 and code 31 at 1.3 V with vdda at 3.3 V, as the reference. The dark change is the epsilon at 1.3 V less that reference, in LSB at 3.3 V (code 31 at 1.3 V over 31, 4.813 mV). The sweeps step 1 mV, which resolves epsilon to about 0.9 mV, or 0.2 LSB.
+
+The run is `signoff sim -j 2 crossings/crossings.toml epsilon_code_in_use --corner tt --at vdd=3.0,3.3,3.6`, on the extracted slice, 3.6 minutes for the three. Every operating point converged by gmin stepping.
+
+| vdda (V) | Epsilon at 1.3 V (mV) | Epsilon at 1.5 V (mV) | Epsilon at 2.2 V (mV) | Dark change (LSB) |
+|---|---|---|---|---|
+| 3.0 | 12.69 | 10.06 | 4.81 | -0.73 |
+| 3.3 | 16.19 | 13.56 | 7.44 | 0 |
+| 3.6 | 20.56 | 17.94 | 10.06 | +0.91 |
+
+Epsilon at the code in use moves by about a quarter for 0.3 V of vdda, so a supply that falls after calibration takes up to 0.73 LSB off the guard of three codes above the largest flagging code. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.78 (3.6 V).
+
 ## Not run yet
 
-- The epsilon bench at the six crossings. Its operating points still need ngspice's transient fallback, and at slow_cold and fast_hot some sweep points find none, so the runs would not say more than the sign-off corners do now.
-- Epsilon at the code in use against vdda from 3.0 to 3.6 V after a calibration at 3.3 V, at tt. Its deck is not written yet, so the last step of `make crossings` ends on an unknown bench. How far epsilon moves with vdda is therefore not known.
+- The epsilon bench at the six crossings. Its operating points now converge at tt, slow_cold and fast_hot (see the note on the epsilon sweeps with KLU), but the crossings have not been run.
