@@ -5,7 +5,9 @@ Bronze-Spot winner-take-all resolution
 * of them ended in ngspice's transient fallback, a run took about 13 minutes and some
 * mismatch samples lost their figures (see the note on the WTA operating points).
 * Sparse finds every one by gmin stepping, and the run takes about 3 minutes.
-.option sparse
+* rshunt gives src of each disabled cell, held only by leakage while its gating switch
+* is open, 1 TOhm to ground (pA against the uA of the cells), as in the epsilon bench.
+.option sparse rshunt=1e12
 
 * SUPPLIES AND BIAS
 Vdda vdda 0 {vdd}

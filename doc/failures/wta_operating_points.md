@@ -18,3 +18,5 @@ A version of the bench replaces the 32 switched resistors by B-source conductanc
 ## Fix
 
 The wta bench factors with Sparse (`.option sparse` in the deck, after the configuration's options). Its operating points are DC solutions of a small netlist, where Sparse costs little, and KLU did not hold its figures. With Sparse every one of the 72 sweeps and the transient check found its operating point by dynamic gmin stepping, and `signoff sim signoff/bronze_spot.toml wta --corner tt --samples 0` took 169 s on the extracted slice, with the same figures as before (lead needed 36 mV, worst case 1.85 V with two enabled cells at position 0, vcom 1.033 V). A restarting single sweep and a comparator capacitor without the kit's series resistor were not needed and were not pursued.
+
+At slow_cold Sparse alone was not enough. Mismatch samples 1 to 3 started 48 or 49 of their 73 operating points from the transient fallback, each run took 24 to 27 minutes, and the post found that the lead did not rise along a sweep (`signoff sim signoff/bronze_spot.toml wta --corner slow_cold`, stopped after six samples). With `set ngdebug` a single operating point of sample 1 showed NaN on the bias generator's node vp, which came from the start-up's sense node having no DC path (see the note on that node). With the bias generator's sink in place and `rshunt=1e12` for the disabled cells' src nodes, samples 1 and 2 at slow_cold and at fast_hot found every operating point by gmin stepping (`signoff sim signoff/bronze_spot.toml wta --corner slow_cold --samples 2`, and the same at fast_hot).
