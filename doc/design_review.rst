@@ -153,7 +153,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - serious
      - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives. Each bench's cost is measured.
      - the table of CPU time of the benches
-     - no: the wta and epsilon benches still start most sweeps from a transient operating point, and the whole run comes to about 520 CPU minutes by the single runs of the table, so it was not made
+     - no: a whole .ci/run on a clean clone took 53.9 minutes and 370 CPU minutes (the CPU time note), every run within ngspice's limit (the longest 889 s), but over 30 minutes. The wta bench factors with Sparse, where KLU did not hold its figures, and the calibration bench is over half of the total
    * - 14
      - On an exact tie of two or three pixels two or three winner lines were high, while the port table promises a one-hot winner.
      - moderate
@@ -163,9 +163,9 @@ The first build was then read and run as a whole, on this machine. Its findings 
    * - 15
      - The epsilon and calibration benches reached their operating points only by ngspice's transient fallback, and the epsilon bench lost a sweep point at slow_cold and fast_hot, so epsilon_adaptation was not measured there.
      - moderate
-     - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open has none either, and the epsilon decks carry rshunt 1 TOhm until the slice parks it. The flips needed more Newton iterations a sweep point (see the notes on the start-up sense node and on the epsilon sweeps). The calibration bench finds its operating point by gmin stepping at tt, and cshunt 1 fF carries it through at slow_cold (see the note on that failure).
+     - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open has none either, and the epsilon and wta decks carry rshunt 1 TOhm until the slice parks it. The flips needed more Newton iterations a sweep point (see the notes on the start-up sense node, the epsilon sweeps and the WTA operating points). With KLU a failed step could leave NaN in every node, so the long benches set chgtol 1e-15 and start from zero with a supply ramp instead of an operating point in power-down, and say so (see the note on that stop).
      - every bench's log; the epsilon bench at every corner
-     - the epsilon bench measures all nine points at tt, slow_cold and fast_hot with every operating point by gmin stepping; the wta bench still starts many sweeps from a transient operating point
+     - in the whole .ci/run no bench started from ngspice's transient fallback, and every run of the long benches went through: epsilon_adaptation 1.743 at worst (fast_hot), the calibration rows met in all 15 runs, decision_delay 470 ns at slow_cold
    * - 16
      - The epsilon transistor's gate is at vdda, so epsilon follows the analog supply, and how far it moves over 3.0 to 3.6 V after a calibration at 3.3 V was not known.
      - moderate
@@ -183,7 +183,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - moderate
      - Benches in CI read only nets. Device currents come from a recorded run with --schematic where a review needs them.
      - the wta bench on the extracted slice
-     - at tt without mismatch: the wta bench on the extracted slice needed a 36 mV lead (`signoff sim signoff/bronze_spot.toml wta --corner tt --samples 0`); the corners and samples wait for the whole run
+     - yes: in the whole .ci/run the wta bench read only nets in all 24 runs on the extracted slice, lead needed 31 to 49 mV (worst fast_hot sample 3)
    * - 19
      - With the logic at transistor level in every long bench, the CPU plan came to 250 to 270 CPU minutes, over the 240 that 8 cores give in 30 minutes.
      - serious

@@ -14,26 +14,30 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch and WTA cell) is now drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. No whole sign-off run of this state has finished. One was started by .ci/run on a clean clone and stopped by hand after 21 minutes, because the wta and epsilon benches then spent most of their time on operating points (the epsilon bench no longer does, see its failure note) (see the CPU time note in doc/). The figures below come from single runs, each named in the Run column, where `sim BENCH CORNER` stands for `signoff sim signoff/bronze_spot.toml BENCH --corner CORNER --samples 0`. "Extracted slice" is the source of every bench that holds slices, as above.
+The slice (comparator, gating switch and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone (2026-12-23, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The run took 53.9 minutes, over the 30 minutes that CI may take (see the CPU time note in doc/).
 
-| Row | Limit | Figure | Run | Source | Status |
+| Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| rows decided correctly | at least 3 | 3 at every corner | `sim channel tt`, `sim channel slow_cold`, `sim channel fast_hot` | extracted slice | met; the bench has no mismatch samples |
-| tie_rows (two-pixel tie, spot over five pixels) | at least 2 | 2 at every corner | as above | extracted slice | met |
-| bright_spot (2.4 V spot on a dark row) | at least 1 | 1 at every corner | as above | extracted slice | met |
-| winner lead needed, with mismatch | at most 60 mV | 36.5 to 40.5 mV over the eight samples at tt | `signoff sim -j 2 signoff/bronze_spot.toml wta --corner tt`, with the WTA dummies held off (a drawing since taken back) and 0.5 mV steps | extracted slice | met at tt; the stretch limit of 40 mV missed in two samples; slow_cold and fast_hot not run |
-| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.743 at fast_hot (1.857 at tt, 2.323 at slow_cold), LSB 4.53 to 5.07 mV | `sim epsilon tt`, `sim epsilon slow_cold`, `sim epsilon fast_hot` | extracted slice | met at every corner |
-| no_object on a dark frame, objects at 1.5 V and 2.2 V | 1, 8, 8 | 1, 8, 8 at tt and slow_cold | `sim calibration tt` (before cshunt); at slow_cold a copy of the calibration deck with the same settings | extracted slice | met without mismatch; the samples not run |
-| decision delay | at most 500 ns | 220 ns at tt | `sim delay tt` (before cshunt) | extracted slice | met at tt; at slow_cold the run stops on "timestep too small" |
-| wake to a calibrated decision | at most 20 us | 16.03 us at tt and slow_cold | `sim wake tt`, `sim wake slow_cold` | extracted slice | met at tt and slow_cold |
-| bias start-up | at most 3 us | 0.54 us at ff_wcs_passives (0.53 us at slow_cold) | `sim startup` at tt, slow_cold and fast_hot, and `signoff sim crossings/crossings.toml startup --corner CORNER` at the six crossings | schematic | met |
-| clamp phase margin | at least 45 deg | 50.15 deg at tt | `sim clamp` at tt, slow_cold (52.27) and fast_hot (54.99) | schematic | met |
-| supply current, mid-scale inputs | at most 500 uA | 269.8 uA | `sim supply tt` | extracted slice | met |
-| power-down current | at most 2 uA | 1.422 uA | `sim powerdown fast_hot` | extracted slice | met |
-| slice decision delay (own row of signoff/slice.toml) | at most 100 ns | 63.6 ns at fast_hot | `signoff run signoff/slice.toml`, SIGNOFF PASS with DRC, LVS, extraction, the lock and the planted layout fault | extracted slice | met |
-| logic testbench failures, unknowns after reset | 0, 0 | 0, 0 | `make test` | RTL and gate netlist | met |
+| rows decided correctly | at least 3 | 3 | every corner | extracted slice | met; the bench has no mismatch samples |
+| tie_rows (two-pixel tie, spot over five pixels) | at least 2 | 2 | every corner | extracted slice | met |
+| bright_spot (2.4 V spot on a dark row) | at least 1 | 1 | every corner | extracted slice | met |
+| winner lead needed, with mismatch | at most 60 mV | 49 mV | fast_hot sample 3 | extracted slice | met |
+| winner lead needed, stretch | at most 40 mV | 49 mV | fast_hot sample 3 | extracted slice | missed (stretch); 31 mV at best |
+| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.743 | fast_hot | extracted slice | met; LSB at 1.3 V 4.53 to 5.07 mV |
+| no_object on a dark frame, with mismatch | 1 | 1 | every sample | extracted slice | met |
+| objects passing at 1.5 V and at 2.2 V, with mismatch | 8, 8 | 8, 8 | every sample | extracted slice | met |
+| decision delay | at most 500 ns | 470 ns | slow_cold | extracted slice | met |
+| wake to a calibrated decision | at most 20 us | 16.025 us | every corner | extracted slice | met |
+| bias start-up | at most 3 us | 0.53 us | slow_cold | schematic | met; 0.54 us at the worst crossing |
+| clamp phase margin | at least 45 deg | 50.15 deg | tt | schematic | met |
+| supply current, mid-scale inputs | at most 500 uA | 270.1 uA | tt | extracted slice | met |
+| power-down current | at most 2 uA | 1.423 uA | fast_hot | extracted slice | met |
+| slice decision delay (own row of signoff/slice.toml) | at most 100 ns | 63.6 ns | fast_hot | extracted slice | met |
+| logic testbench failures, unknowns after reset | 0, 0 | 0, 0 | RTL and gate views | RTL and gate netlist | met |
+| model switching point, false-object rate | at most 10 mV, 1e-3 | | | | model not built |
+| logic routing and slack | 0, at least 0 ns | | | | flow not built |
 
-The long benches now add 1 fF on every node (cshunt) against ngspice stopping on "timestep too small" at slow_cold, and the delay bench still stops there (see the design failure note on it). The crossings record in doc/ gives the runs outside the sign-off corners.
+The crossings record in doc/ gives the runs outside the sign-off corners, among them epsilon at the code in use against vdda.
 
 The first build's whole sign-off run (.ci/run on a clean clone on 2026-12-22, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN, all on the schematic, Sparse and d_cosim) gave these figures, worst over the corners and the mismatch samples:
 
