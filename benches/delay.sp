@@ -1,22 +1,5 @@
 * delay: input step to a valid winner output over six row changes
-.include circuits/channel.sp
-.include build/logic/logic_xspice.sp
-
-* SOLVER
-* The delays are read on the record's 10 ns grid, far coarser than what reltol 1e-3
-* moves an edge, and it halves the cost as on the channel bench.
-* With KLU, a step that fails to converge can leave NaN in every node, and the run then
-* stops on 'timestep too small' (see the failure note on that stop). chgtol 1e-15 puts
-* the fF nodes of the comparators under truncation-error control, so their flips take
-* short steps and rarely fail, and cshunt puts 1 fF on every node.
-.option reltol=1e-3 cshunt=1f chgtol=1e-15
-
-* SUPPLIES
-* The run starts from zero with uic and ramps the supplies in 100 ns with pd high, as the
-* chip powers up. In power-down, mismatch samples of the calibration bench found no
-* operating point with KLU, even by the transient fallback.
-Vdda vdda 0 pwl(0 0 100n {vdd})
-Vddd vddd 0 pwl(0 0 100n {vddd})
+.include benches/long_bench.inc
 
 * CLOCK AND POWER-DOWN
 Vclk clksrc 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
