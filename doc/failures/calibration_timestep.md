@@ -27,4 +27,4 @@ Each change was run on the failing decks (delay at slow_cold to 1.1 us, tt sampl
 
 The four long benches (channel, calibration, delay, wake) set chgtol 1e-15, so the comparators' flips take short steps, and start from zero with uic while the supplies ramp in 100 ns with pd high, as the chip powers up, instead of solving an operating point in power-down. The post scripts read the release as the first fall of pd after it has been high.
 
-With both, every run we made went through: calibration at tt with its five samples (577 to 641 s a run, three at a time, 24,300 to 25,800 time points, every row met), and the delay bench at tt, slow_cold and fast_hot (winner_ns 220, 470 and 130, 343 to 363 s a run). The rest of the corners and samples run in the sign-off run. The cause lies in ngspice's recovery and not in the circuit, and the settings only make a failed step rare, so a new stop of this kind points here first.
+With both, every run we made went through: calibration at tt with its five samples (577 to 641 s a run, three at a time, 24,300 to 25,800 time points, every row met), and the delay bench at tt, slow_cold and fast_hot (winner_ns 220, 470 and 130, 343 to 363 s a run). In the whole .ci/run on a clean clone that followed, all 15 calibration runs, the three runs each of channel, delay and wake, and every other bench went through, none from ngspice's transient fallback (733 to 889 s a calibration run, eight runs at a time). The cause lies in ngspice's recovery and not in the circuit, and the settings only make a failed step rare, so a new stop of this kind points here first.
