@@ -160,7 +160,7 @@ def channel():
         "",
         "* COMPARATOR 0 AND ITS NEXT STAGES",
         "Xcomparator node0 obj objb vbn 0 vdda 0 amp amp_follower follower_drain_n follower_drain_p comparator_open",
-        "Xswitch switch_level switch_level obj objb vdda 0 gate_switch",
+        "Xswitch switch_level switch_level obj objb vbn vdda 0 gate_switch",
         "Xor obj 0 0 0 0 0 0 0 any vdda 0 or8",
         "Xdown_obj obj obj_logic vddd 0 level_down",
         "Xdown_any any any_logic vddd 0 level_down",

@@ -212,6 +212,24 @@ for k in range(10):
 box("m1", 16.27, 2.6, 16.43, 7.6)
 stack(16.35, 5.1)
 
+# SRC KEEPER
+# In the free strip between the src bar and the middle vss rail, so no matched device
+# moves. The 4 um sink lies flat to fit the strip, with its source stripe up to the rail.
+# The park device's drain drops onto the src bar's right end, and Metal1 joins the park net.
+KEEPER_Y = 13.1
+park_sink = Device("nmosHV", 0.3, 4, 12.0, KEEPER_Y)
+park = Device("nmosHV", 0.3, 0.45, 16.9, KEEPER_Y)
+park_sink.extend(0, 0.3, 1.2)
+park.extend(1, -0.4, 0)
+hwire("m1", park_sink.at(park_sink.stripe_x(1), 0)[0], park.at(park.stripe_x(0), 0)[0], KEEPER_Y + 0.15, 0.16)
+# The park gate joins objb's Metal4 drop at the right edge; the sink's gate climbs to the
+# vbn track once the channel is drawn.
+x, y = park.gate(0, side=1)
+hwire("m1", x, 19.4, y, 0.26)
+stack(19.4, y)
+PARK_VBN = park_sink.gate(0, side=1)
+stack(*PARK_VBN)
+
 # MIDDLE RAIL
 rail("vss", 14.6, substrate=True)
 
@@ -221,6 +239,9 @@ T_OUT2_LOW, T_OUT_LOW, T_VCOM, T_VBN, T_OUT_HIGH, T_OUT2_HIGH, T_OUTB, T_OUT2B =
 for net, y in (("vcom", T_VCOM), ("vbn", T_VBN)):
     box("m3", 0, y - 0.1, WIDTH, y + 0.1)
     label("m3", net, 0.3, y)
+# The park sink's gate comes up on Metal4, clear of the obj drop.
+vwire("m4", PARK_VBN[0], PARK_VBN[1], T_VBN)
+via3(PARK_VBN[0], T_VBN)
 
 # TAIL AND COMPARISON SINKS
 # One row of islands under one poly gate on vbn, all 4 um long. No legal unit divides

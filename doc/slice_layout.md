@@ -14,6 +14,7 @@ The cell is built as horizontal bands, from the bottom edge up.
 |---|---|
 | 0 to 0.9 | vss rail over a substrate tie strip |
 | 1.5 to 12.8 | WTA input device with its dummies; gating switch on the right, its PMOS in a vdda well of its own |
+| 12.9 to 13.95 | src keeper: park sink and park device between the src bar and the vss rail, the park device on the src bar's right end |
 | 13.4 | diode track on Metal3 |
 | 14.15 to 15.05 | vss rail |
 | 15.5 to 20.2 | power-down pull-downs, output inverters' NMOS, tail and sink row |
