@@ -3,8 +3,8 @@
 
 * SOLVER
 * rshunt puts 1 TOhm from every node to ground, a few pA against the nA of the row.
-* The source of a WTA cell whose gating switch is open has no other DC path, and
-* without it KLU found no operating point at some sweep starts and comparator flips.
+* Without it KLU found no operating point at slow_cold, even with the gating switch's
+* keeper on src, and the node that needs it has not been found yet.
 * A flip moves vcom from ground to about 1.3 V as the ramped pixel's cell joins it, which takes
 * more Newton iterations than the default 50 a sweep point (itl2).
 .option rshunt=1e12 itl1=500 itl2=500

@@ -5,8 +5,9 @@ Bronze-Spot winner-take-all resolution
 * of them ended in ngspice's transient fallback, a run took about 13 minutes and some
 * mismatch samples lost their figures (see the note on the WTA operating points).
 * Sparse finds every one by gmin stepping, and the run takes about 3 minutes.
-* rshunt gives src of each disabled cell, held only by leakage while its gating switch
-* is open, 1 TOhm to ground (pA against the uA of the cells), as in the epsilon bench.
+* rshunt puts 1 TOhm from every node to ground (pA against the uA of the cells), as in the
+* epsilon bench. Without it, KLU lost sweep points at slow_cold with mismatch, even with
+* the gating switch's keeper on src.
 .option sparse rshunt=1e12
 
 * SUPPLIES AND BIAS
@@ -174,9 +175,9 @@ foreach level 1.36 1.85 2.4
       end
 
       * RUNNER-UP SWEEP
-      * 1 mV steps: the lead needed is read one step above the last wrong point, and its
+      * 2 mV steps: the lead needed is read one step above the last wrong point, and its
       * limits (60 mV, 40 mV stretch) are far coarser, while 72 sweeps a run dominate its time.
-      dc vlead 0 80m 1m
+      dc vlead 0 80m 2m
       wrdata wta_{$level}_{$count}_{$position}.dat v(top) v(runner) v(vddd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vcom)
       destroy all
 

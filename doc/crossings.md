@@ -19,14 +19,14 @@ The startup bench releases pd with the supply up, and ramps the supply in 1 us a
 
 | Corner | settle_us | Reference current (uA) | Result |
 |---|---|---|---|
-| slow_cold | 0.47 | 6.50 | pass |
-| fast_hot_low | 0.37 | 11.09 | pass |
-| ss_bcs_passives | 0.38 | 10.24 | pass |
-| ff_wcs_passives | 0.46 | 7.19 | pass |
-| shifter_low_high | 0.41 | 8.56 | pass |
-| shifter_high_low | 0.42 | 8.45 | pass |
+| slow_cold | 0.53 | 6.50 | pass |
+| fast_hot_low | 0.43 | 11.09 | pass |
+| ss_bcs_passives | 0.43 | 10.24 | pass |
+| ff_wcs_passives | 0.54 | 7.19 | pass |
+| shifter_low_high | 0.49 | 8.56 | pass |
+| shifter_high_low | 0.48 | 8.45 | pass |
 
-The reference current follows the rppd resistor of the beta multiplier, so it is highest with bcs passives and lowest with wcs ones. The blocks that it biases are sized for that range.
+These runs include the weak sink on the start-up's sense node. The reference current follows the rppd resistor of the beta multiplier, so it is highest with bcs passives and lowest with wcs ones. The blocks that it biases are sized for that range.
 
 ## Level shifters
 
@@ -60,16 +60,16 @@ At ff_wcs_passives the first run found no operating point at zero net current wi
 
 ## Slice
 
-The slice bench steps the comparator node current of the extracted slice by +-1 uA and times obj and win to half of vdda. slice_decision_delay, the project's own row in signoff/slice.toml, takes the worse obj edge against 100 ns.
+The slice bench steps the comparator node current of the extracted slice by +-1 uA and times obj and win to half of vdda. slice_decision_delay, the project's own row in signoff/slice.toml, takes the worse obj edge against 100 ns. The runs include the keeper that parks src while the gating switch is open, which made win rise about 20 ns faster and win fall about 11 ns slower than before it.
 
 | Corner | obj rise (ns) | obj fall (ns) | win rise (ns) | win fall (ns) | Result |
 |---|---|---|---|---|---|
-| slow_cold | 55.3 | 53.8 | 90.2 | 158.7 | pass |
-| fast_hot_low | 54.5 | 38.8 | 89.3 | 160.2 | pass |
-| ss_bcs_passives | 59.0 | 42.5 | 101.8 | 160.9 | pass |
-| ff_wcs_passives | 60.3 | 36.8 | 95.2 | 158.5 | pass |
-| shifter_low_high | 64.1 | 36.2 | 105.1 | 161.8 | pass |
-| shifter_high_low | 55.3 | 44.7 | 92.9 | 158.7 | pass |
+| slow_cold | 55.3 | 53.8 | 69.9 | 170.8 | pass |
+| fast_hot_low | 54.5 | 38.9 | 73.9 | 169.9 | pass |
+| ss_bcs_passives | 59.1 | 42.5 | 79.3 | 171.8 | pass |
+| ff_wcs_passives | 60.3 | 36.8 | 77.3 | 169.7 | pass |
+| shifter_low_high | 64.1 | 36.2 | 84.4 | 173.7 | pass |
+| shifter_high_low | 55.4 | 44.8 | 72.5 | 168.9 | pass |
 
 ## Epsilon at the code in use
 

@@ -58,14 +58,14 @@ Every port is labelled on metal in the top cell, inside the 20 um width.
 
 ## Checks
 
-`signoff run signoff/slice.toml` ended in SIGNOFF PASS, in 15 s of wall time and 49 s of CPU on this machine.
+`signoff run signoff/slice.toml` ended in SIGNOFF PASS, in 17 s of wall time and 41 s of CPU on this machine, with the src keeper drawn.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 39 devices and 10 ports match |
-| Extraction, capacitance only | 134.6 fF of wiring |
-| slice_decision_delay, at most 100 ns | 59.68 ns at tt, 55.32 ns at slow_cold, 63.59 ns at fast_hot |
+| LVS, Magic and netgen | 41 devices and 10 ports match |
+| Extraction, capacitance only | 137.2 fF of wiring |
+| slice_decision_delay, at most 100 ns | 59.70 ns at tt, 55.35 ns at slow_cold, 63.61 ns at fast_hot |
 | Planted fault sink_row_vbn_via_missing | caught by LVS |
 
 The lock check was not applicable in this worktree, which has no shared lock beside it. The project's signoff/slice.limits.toml is equal to the locked copy.
@@ -74,14 +74,14 @@ The bench, benches/slice.sp, drives the extracted slice with a net node current 
 
 | Delay (ns) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| obj rise, extracted | 59.68 | 55.32 | 63.59 |
-| obj fall, extracted | 39.57 | 53.79 | 31.95 |
-| win rise, extracted | 98.92 | 90.19 | 102.24 |
-| win fall, extracted | 159.46 | 158.73 | 165.45 |
-| obj, worse edge, schematic | 45.92 | 44.61 | 48.96 |
-| win, worse edge, schematic | 115.22 | 116.33 | 119.11 |
+| obj rise, extracted | 59.70 | 55.35 | 63.61 |
+| obj fall, extracted | 39.60 | 53.82 | 31.98 |
+| win rise, extracted | 78.37 | 69.91 | 86.40 |
+| win fall, extracted | 170.47 | 170.84 | 176.78 |
+| obj, worse edge, schematic | 45.93 | 44.62 | 48.97 |
+| win, worse edge, schematic | 121.74 | 123.41 | 125.93 |
 
-The win figures include the comparator. win falls slowly because in this bench no other cell takes the tail when the switch opens, so out falls only at the sink's current.
+The win figures include the comparator. win falls slowly because in this bench no other cell takes the tail when the switch opens, so out falls only at the sink's current. The src keeper made win rise about 20 ns faster and win fall about 11 ns slower. A likely cause of the slower fall is the keeper's 0.15 uA, which the opened cell's copy still carries. The schematic figures are from `signoff sim signoff/slice.toml slice --schematic`.
 
 ## Extracted capacitance
 

@@ -8,7 +8,17 @@ Every stop we looked at came while a comparator was flipping: slice 4 at 20.32 u
 
 With `set ngdebug` the delay deck reports "non-convergence, node xdrv_pd.net1 is nan" from the failing step on, and a failed operating point of a calibration sample printed -nan on every node. So once one Newton step goes wrong, the solution holds NaN. ngspice then cuts the step by eight and starts again from the last iterate, not from the last accepted point. The kit's MOS models are compiled Verilog-A, which load at that iterate, and KLU refactors with the pivot order of its last full factorization, which it renews only on an exactly zero pivot. The NaN therefore never leaves, and the step is cut to its minimum (6.25e-20 s with a 50 ns maximum step).
 
-The step that goes wrong is a long one through a flip. Our benches' fF nodes carry charges far below ngspice's default chgtol of 1e-14 C, so their truncation error hardly limits the step, and the flips were taken in steps of 5 to 10 ns.
+One thing that starts it is a node with no DC path. In a WTA cell whose gating switch is open, src was held only by the open switch's leakage, and every object row and search step opens and closes switches. The calibration deck that signoff wrote at tt (extracted slice, no mismatch) was run with plain ngspice, changing one thing at a time:
+
+| Change, against chgtol 1e-15 | Result |
+|---|---|
+| default chgtol | stops at 0.77 us, timestep too small |
+| default chgtol, rshunt 1e12 | runs the whole 29.25 us, 12,487 time points against 20,853, 434 s against 683 s |
+| default chgtol, the keeper below added to the extracted netlist | runs the whole 29.25 us, 12,256 time points, 410 s |
+
+Both runs gave the same code and the same passed edges as the run with chgtol 1e-15, within 1 ns.
+
+The keeper is not the whole cause. With it drawn and the default chgtol, `signoff sim signoff/bronze_spot.toml calibration --corner slow_cold` stopped in mismatch samples 1, 3 and 4, at 10.60, 8.20 and 8.14 us, each some 140 ns after a search step's clock edge, where the comparators flip. On sample 4 rshunt 1e12 stopped at the same time, so no further node without a DC path is involved there, while chgtol 1e-15 and a 20 ns maximum step each ran on to 10 us. With a 20 ns maximum step samples 1, 3 and 4 all ran past their stops to 11 us, at 3,949 to 4,300 time points, but the whole run of sample 4 then stopped at 13.84 us (see the fix). An earlier try of rshunt (below) still stopped, but at that time the bias generator's sense node had no DC path either (see the note on that node).
 
 ## What was tried
 
@@ -25,6 +35,14 @@ Each change was run on the failing decks (delay at slow_cold to 1.1 us, tt sampl
 
 ## Fix
 
+The gating switch parks src while it is open. XMPARK, gated by enb, joins src to a 0.15 uA sink on vbn (XMPARKSINK), which is off while the switch is closed and in power-down, so the summed tail of the enabled cells does not change. Both devices are drawn in the slice.
+
+The keeper does not remove the stops in the mismatch samples, so the long benches keep chgtol 1e-15 and the 50 ns maximum step of the fix below. With the default chgtol, a 20 ns maximum step still stopped slow_cold sample 4 at 13.84 us in `signoff sim signoff/bronze_spot.toml calibration --corner slow_cold`, and trapezoidal integration stopped samples 1, 3 and 4 before 11 us. Our reading is that KLU's refactorization keeps the pivots of its last full factorization, which ngspice renews only at the start of an analysis or after a singular matrix, so a flip that changes the matrix enough can make them unstable. No option of ngspice changes that.
+
+The long benches start from zero with uic while the supplies ramp in 100 ns with pd high, as the chip powers up, instead of solving an operating point in power-down. The post scripts read the release as the first fall of pd after it has been high.
+
+### Earlier fix
+
 The four long benches (channel, calibration, delay, wake) set chgtol 1e-15, so the comparators' flips take short steps, and start from zero with uic while the supplies ramp in 100 ns with pd high, as the chip powers up, instead of solving an operating point in power-down. The post scripts read the release as the first fall of pd after it has been high.
 
-With both, every run we made went through: calibration at tt with its five samples (577 to 641 s a run, three at a time, 24,300 to 25,800 time points, every row met), and the delay bench at tt, slow_cold and fast_hot (winner_ns 220, 470 and 130, 343 to 363 s a run). In the whole .ci/run on a clean clone that followed, all 15 calibration runs, the three runs each of channel, delay and wake, and every other bench went through, none from ngspice's transient fallback (733 to 889 s a calibration run, eight runs at a time). The cause lies in ngspice's recovery and not in the circuit, and the settings only make a failed step rare, so a new stop of this kind points here first.
+With both, every run we made went through: calibration at tt with its five samples (577 to 641 s a run, three at a time, 24,300 to 25,800 time points, every row met), and the delay bench at tt, slow_cold and fast_hot (winner_ns 220, 470 and 130, 343 to 363 s a run). In the whole .ci/run on a clean clone that followed, all 15 calibration runs, the three runs each of channel, delay and wake, and every other bench went through, none from ngspice's transient fallback (733 to 889 s a calibration run, eight runs at a time). That whole run cost 370 CPU minutes, and the calibration bench 200 of them.

@@ -16,7 +16,7 @@ Plain ngspice runs of the decks that signoff wrote, one sweep each with 1 mV ste
 | tt | code 4 at 1.3 V | 1 GOhm on src and on the load diode | runs through | 8 s |
 | tt | code 4 at 1.3 V | 1 TOhm on every node (rshunt) | runs through | 7 s |
 
-The slice is drawn, so the circuit's fix (a device that parks src while the switch is open) goes with its layout, and it is not made yet. Until then the epsilon decks set `rshunt=1e12`. That is about 1.5 pA on a comparator node, against 50 nA for one code of epsilon current a pixel.
+The gating switch now parks src while it is open, and the park device and its sink are drawn in the slice. Without rshunt, though, `signoff sim signoff/bronze_spot.toml epsilon --corner slow_cold` on the slice with that keeper still failed dynamic gmin, true gmin and source stepping, and the transient fallback, at a sweep start. The node that needs the shunt there has not been found, so the epsilon decks keep `rshunt=1e12`. That is about 1.5 pA on a comparator node, against 50 nA for one code of epsilon current a pixel.
 
 ## Too few Newton iterations at the flip
 

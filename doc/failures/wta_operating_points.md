@@ -20,3 +20,7 @@ A version of the bench replaces the 32 switched resistors by B-source conductanc
 The wta bench factors with Sparse (`.option sparse` in the deck, after the configuration's options). Its operating points are DC solutions of a small netlist, where Sparse costs little, and KLU did not hold its figures. With Sparse every one of the 72 sweeps and the transient check found its operating point by dynamic gmin stepping, and `signoff sim signoff/bronze_spot.toml wta --corner tt --samples 0` took 169 s on the extracted slice, with the same figures as before (lead needed 36 mV, worst case 1.85 V with two enabled cells at position 0, vcom 1.033 V). A restarting single sweep and a comparator capacitor without the kit's series resistor were not needed and were not pursued.
 
 At slow_cold Sparse alone was not enough. Mismatch samples 1 to 3 started 48 or 49 of their 73 operating points from the transient fallback, each run took 24 to 27 minutes, and the post found that the lead did not rise along a sweep (`signoff sim signoff/bronze_spot.toml wta --corner slow_cold`, stopped after six samples). With `set ngdebug` a single operating point of sample 1 showed NaN on the bias generator's node vp, which came from the start-up's sense node having no DC path (see the note on that node). With the bias generator's sink in place and `rshunt=1e12` for the disabled cells' src nodes, samples 1 and 2 at slow_cold and at fast_hot found every operating point by gmin stepping (`signoff sim signoff/bronze_spot.toml wta --corner slow_cold --samples 2`, and the same at fast_hot).
+
+## With the src keeper
+
+The gating switch now parks src while it is open (see the note on the long benches' stop), so we tried KLU again without rshunt, with the sweep in 2 mV steps. `signoff sim signoff/bronze_spot.toml wta --corner tt` found every operating point by gmin stepping in all eight samples (lead needed 38 to 42 mV, about 170 s a run with seven runs sharing the machine), and so did the nominal runs at slow_cold and fast_hot (30 and 44 mV). At slow_cold with mismatch, though, three of the eight samples ended with a lead that did not rise along a sweep, which is how lost sweep points show. The bench therefore keeps Sparse and rshunt, and keeps the 2 mV steps, which halve the points of each sweep.
