@@ -130,7 +130,7 @@ Second review
 Review of the first build
 -------------------------
 
-The first build was then read and run as a whole, on this machine. Its findings are below. No whole sign-off run has been made since the slice was drawn, so "Passes now" names the runs that it rests on. They simulate the slice extracted from its layout and every other block on the schematic with the kit's wire loads.
+The first build was then read and run as a whole, on this machine. Its findings are below. "Passes now" names the whole .ci/run of the README's results, unless a row names another run. They simulate the slice extracted from its layout and every other block on the schematic with the kit's wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +151,9 @@ The first build was then read and run as a whole, on this machine. Its findings 
    * - 13
      - CI took 51.5 min, and its slowest run 22.9 min against ngspice's 30-minute limit for one run. Every deck factored with Sparse.
      - serious
-     - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives. Each bench's cost is measured.
+     - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives, driven through 1 kOhm and loaded by 5 fF. The calibration bench stops its clock after calibration, and the wta sweeps step 2 mV. Each bench's cost is measured.
      - the table of CPU time of the benches
-     - no: a whole .ci/run on a clean clone took 53.9 minutes and 370 CPU minutes (the CPU time note), every run within ngspice's limit (the longest 889 s), but over 30 minutes. The wta bench factors with Sparse, where KLU did not hold its figures, and the calibration bench is over half of the total
+     - no: a whole .ci/run on a clean clone took 64.4 minutes and 423 CPU minutes (the CPU time note), against 53.9 and 370 before the src keeper. The longest run was 1,296 s (epsilon at slow_cold, with four operating points from the transient fallback). The wta bench factors with Sparse, where KLU did not hold its figures, and the calibration bench is half of the total
    * - 14
      - On an exact tie of two or three pixels two or three winner lines were high, while the port table promises a one-hot winner.
      - moderate
@@ -163,9 +163,9 @@ The first build was then read and run as a whole, on this machine. Its findings 
    * - 15
      - The epsilon and calibration benches reached their operating points only by ngspice's transient fallback, and the epsilon bench lost a sweep point at slow_cold and fast_hot, so epsilon_adaptation was not measured there.
      - moderate
-     - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open has none either, and the epsilon and wta decks carry rshunt 1 TOhm until the slice parks it. The flips needed more Newton iterations a sweep point (see the notes on the start-up sense node, the epsilon sweeps and the WTA operating points). With KLU a failed step could leave NaN in every node, so the long benches set chgtol 1e-15 and start from zero with a supply ramp instead of an operating point in power-down, and say so (see the note on that stop).
+     - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open had none either, and the switch now parks it with a 0.15 uA keeper on vbn, drawn in the slice. The epsilon and wta decks keep rshunt 1 TOhm, which their operating points still need at slow_cold with the keeper. The flips needed more Newton iterations a sweep point (see the notes on the start-up sense node, the epsilon sweeps and the WTA operating points). With KLU a failed step could leave NaN in every node. The keeper cured that in the nominal calibration run but not in mismatch samples at slow_cold, so the long benches keep chgtol 1e-15 and start from zero with a supply ramp instead of an operating point in power-down, and say so (see the note on that stop).
      - every bench's log; the epsilon bench at every corner
-     - in the whole .ci/run no bench started from ngspice's transient fallback, and every run of the long benches went through: epsilon_adaptation 1.743 at worst (fast_hot), the calibration rows met in all 15 runs, decision_delay 470 ns at slow_cold
+     - partly: in the whole .ci/run every run of the long benches went through, with the calibration rows met in all 15 runs and decision_delay 480 ns at slow_cold. The epsilon bench met epsilon_adaptation (1.743 at worst, fast_hot), but four of its sweep starts at slow_cold and one at fast_hot took the transient fallback after the keeper went in, and the deck says so. No other run of that sign-off started from it (its logs read for 'Transient op started')
    * - 16
      - The epsilon transistor's gate is at vdda, so epsilon follows the analog supply, and how far it moves over 3.0 to 3.6 V after a calibration at 3.3 V was not known.
      - moderate
@@ -183,7 +183,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - moderate
      - Benches in CI read only nets. Device currents come from a recorded run with --schematic where a review needs them.
      - the wta bench on the extracted slice
-     - yes: in the whole .ci/run the wta bench read only nets in all 24 runs on the extracted slice, lead needed 31 to 49 mV (worst fast_hot sample 3)
+     - yes: in the whole .ci/run the wta bench read only nets in all 24 runs on the extracted slice, lead needed 30 to 48 mV (worst fast_hot sample 1)
    * - 19
      - With the logic at transistor level in every long bench, the CPU plan came to 250 to 270 CPU minutes, over the 240 that 8 cores give in 30 minutes.
      - serious

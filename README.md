@@ -14,30 +14,30 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone (2026-12-23, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The run took 53.9 minutes, over the 30 minutes that CI may take (see the CPU time note in doc/).
+The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone (2026-12-23, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The run took 64.4 minutes, over the 30 minutes that CI may take (see the CPU time note in doc/).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | rows decided correctly | at least 3 | 3 | every corner | extracted slice | met; the bench has no mismatch samples |
 | tie_rows (two-pixel tie, spot over five pixels) | at least 2 | 2 | every corner | extracted slice | met |
 | bright_spot (2.4 V spot on a dark row) | at least 1 | 1 | every corner | extracted slice | met |
-| winner lead needed, with mismatch | at most 60 mV | 49 mV | fast_hot sample 3 | extracted slice | met |
-| winner lead needed, stretch | at most 40 mV | 49 mV | fast_hot sample 3 | extracted slice | missed (stretch); 31 mV at best |
+| winner lead needed, with mismatch | at most 60 mV | 48 mV | fast_hot sample 1 | extracted slice | met; 2 mV sweep steps |
+| winner lead needed, stretch | at most 40 mV | 48 mV | fast_hot sample 1 | extracted slice | missed (stretch); 30 mV at best |
 | epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.743 | fast_hot | extracted slice | met; LSB at 1.3 V 4.53 to 5.07 mV |
 | no_object on a dark frame, with mismatch | 1 | 1 | every sample | extracted slice | met |
 | objects passing at 1.5 V and at 2.2 V, with mismatch | 8, 8 | 8, 8 | every sample | extracted slice | met |
-| decision delay | at most 500 ns | 470 ns | slow_cold | extracted slice | met |
+| decision delay | at most 500 ns | 480 ns | slow_cold | extracted slice | met |
 | wake to a calibrated decision | at most 20 us | 16.025 us | every corner | extracted slice | met |
 | bias start-up | at most 3 us | 0.53 us | slow_cold | schematic | met; 0.54 us at the worst crossing |
 | clamp phase margin | at least 45 deg | 50.15 deg | tt | schematic | met |
-| supply current, mid-scale inputs | at most 500 uA | 270.1 uA | tt | extracted slice | met |
-| power-down current | at most 2 uA | 1.423 uA | fast_hot | extracted slice | met |
+| supply current, mid-scale inputs | at most 500 uA | 275.1 uA | tt | extracted slice | met |
+| power-down current | at most 2 uA | 1.456 uA | fast_hot | extracted slice | met |
 | slice decision delay (own row of signoff/slice.toml) | at most 100 ns | 63.6 ns | fast_hot | extracted slice | met |
 | logic testbench failures, unknowns after reset | 0, 0 | 0, 0 | RTL and gate views | RTL and gate netlist | met |
 | model switching point, false-object rate | at most 10 mV, 1e-3 | | | | model not built |
 | logic routing and slack | 0, at least 0 ns | | | | flow not built |
 
-The crossings record in doc/ gives the runs outside the sign-off corners, among them epsilon at the code in use against vdda.
+The crossings record in doc/ gives the runs outside the sign-off corners, among them the epsilon bench, which found no operating point for one sweep at ss MOS with bcs passives, and epsilon at the code in use against vdda.
 
 The first build's whole sign-off run (.ci/run on a clean clone on 2026-12-22, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN, all on the schematic, Sparse and d_cosim) gave these figures, worst over the corners and the mismatch samples:
 

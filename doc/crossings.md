@@ -85,6 +85,17 @@ The run is `signoff sim -j 2 crossings/crossings.toml epsilon_code_in_use --corn
 
 Epsilon at the code in use moves by about a quarter for 0.3 V of vdda, so a supply that falls after calibration takes up to 0.73 LSB off the guard of three codes above the largest flagging code. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.78 (3.6 V).
 
-## Not run yet
+## Epsilon
 
-- The epsilon bench at the six crossings. Its operating points now converge at tt, slow_cold and fast_hot (see the note on the epsilon sweeps with KLU), but the crossings have not been run.
+The epsilon bench sweeps pixel 0 against backgrounds of 1.3, 1.5 and 2.2 V at codes 4, 16 and 31, and gives epsilon_adaptation as the least ratio of epsilon at 1.5 V over 2.2 V. It also prints V_DS of the epsilon transistor and the LSB at 1.3 V. The specification's limit on the ratio is 1.5, and the plan keeps the LSB between 4 and 6 mV. The runs are `signoff sim crossings/crossings.toml epsilon --corner CORNER`, on the extracted slice with the src keeper, two to four at a time.
+
+| Corner | Ratio, least | Epsilon at code 4, 1.5 V (mV) | LSB at 1.3 V (mV) | V_DS at 1.3 and 2.2 V (V) | Transient fallbacks | Result |
+|---|---|---|---|---|---|---|
+| slow_cold | 2.323 | 15.37 | 4.53 | 1.579, 1.068 | 4 | pass |
+| fast_hot_low | 2.067 | 11.87 | 3.04 | 1.715, 1.208 | 1 | pass; LSB below the plan |
+| ss_bcs_passives | | | | | | not measured: code 16 at 2.2 V found no operating point, even by the transient fallback, and its sweep stopped at the flip (2.229 V) |
+| ff_wcs_passives | 1.880 | 20.56 | 5.58 | 1.894, 1.373 | 0 | pass |
+| shifter_low_high | 1.755 | 22.36 | 6.14 | 2.151, 1.631 | 2 | pass; LSB above the plan |
+| shifter_high_low | 2.237 | 12.64 | 3.63 | 1.647, 1.137 | 0 | pass; LSB below the plan |
+
+The transient fallbacks count the operating points at sweep starts that ngspice found only from a transient. Those sweeps still gave trips. The LSB follows vdda, because the epsilon transistor's gate is at vdda, so it leaves the plan's 4 to 6 mV at the low and high analog supply with the opposite process. No row of the specification bounds it, and calibration sets the code at the supply in use. The miss at ss_bcs_passives stands in signoff/pending.

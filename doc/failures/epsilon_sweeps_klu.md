@@ -31,3 +31,7 @@ With both settings and the final start-up sink, `signoff sim signoff/bronze_spot
 | tt | 1.857 | 2.194, 2.264 | 4.813 | 1.898 | 1.787 | 1.383 | 3.5 min |
 | slow_cold | 2.323 | 2.783, 2.974 | 4.532 | 1.579 | 1.470 | 1.068 | 6.4 min |
 | fast_hot | 1.743 | 1.919, 1.931 | 5.065 | 2.218 | 2.107 | 1.700 | 3.7 min |
+
+## After the src keeper
+
+In the whole .ci/run with the keeper drawn, four of the nine sweep starts at slow_cold (code 4, 16 and 31 at 2.2 V, code 31 at 1.5 V) and one at fast_hot (code 4 at 1.3 V) failed dynamic gmin, true gmin and source stepping, and took their operating points from ngspice's transient fallback. Before the keeper every one converged by gmin stepping. The ratios and LSBs are unchanged (1.857, 2.323 and 1.743 at tt, slow_cold and fast_hot), but the slow_cold run took 1,296 s against 438 s at most before. At the crossing of ss MOS with bcs passives the fallback also failed for code 16 at 2.2 V, so that crossing has no figure. The cause is not found yet.
