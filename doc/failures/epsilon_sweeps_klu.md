@@ -34,4 +34,4 @@ With both settings and the final start-up sink, `signoff sim signoff/bronze_spot
 
 ## After the src keeper
 
-In the whole .ci/run with the keeper drawn, four of the nine sweep starts at slow_cold (code 4, 16 and 31 at 2.2 V, code 31 at 1.5 V) and one at fast_hot (code 4 at 1.3 V) failed dynamic gmin, true gmin and source stepping, and took their operating points from ngspice's transient fallback. Before the keeper every one converged by gmin stepping. The ratios and LSBs are unchanged (1.857, 2.323 and 1.743 at tt, slow_cold and fast_hot), but the slow_cold run took 1,296 s against 438 s at most before. At the crossing of ss MOS with bcs passives the fallback also failed for code 16 at 2.2 V, so that crossing has no figure. The cause is not found yet.
+In the whole .ci/run with the keeper drawn, four of the nine sweep starts at slow_cold (code 4, 16 and 31 at 2.2 V, code 31 at 1.5 V) and one at fast_hot (code 4 at 1.3 V) failed dynamic gmin, true gmin and source stepping, and took their operating points from ngspice's transient fallback. Before the keeper every one converged by gmin stepping. The ratios and LSBs are unchanged (1.857, 2.323 and 1.743 at tt, slow_cold and fast_hot), but the slow_cold run took 1,296 s against 438 s at most before. At the crossing of ss MOS with bcs passives the fallback also failed for code 16 at 2.2 V, so that crossing has no figure. The cause is not found yet. The keeper is what triggers it: on the slow_cold deck that signoff wrote, cut to code 4 at 2.2 V, the sweep's operating point took the fallback (162 s), and with the keeper's two devices and their capacitors taken out of the extracted netlist it converged by gmin stepping (34 s), with the same trip of 2.20756 V.
