@@ -41,6 +41,8 @@ The keeper does not remove the stops in the mismatch samples, so the long benche
 
 The long benches start from zero with uic while the supplies ramp in 100 ns with pd high, as the chip powers up, instead of solving an operating point in power-down. The post scripts read the release as the first fall of pd after it has been high.
 
+In the whole .ci/run on a clean clone with the keeper drawn and these settings, all 15 calibration runs and the three runs each of channel, delay and wake went through, with every row met (712 to 920 s a calibration run, eight runs at a time).
+
 ### Earlier fix
 
 The four long benches (channel, calibration, delay, wake) set chgtol 1e-15, so the comparators' flips take short steps, and start from zero with uic while the supplies ramp in 100 ns with pd high, as the chip powers up, instead of solving an operating point in power-down. The post scripts read the release as the first fall of pd after it has been high.
