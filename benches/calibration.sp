@@ -3,8 +3,8 @@
 
 * CLOCK AND POWER-DOWN
 * The clock stops after 35 cycles, at 17.25 us. From cal_done the logic gates its own
-* clock off, so the object rows need none, and each edge at the port buffer costs about
-* 60 time points. The channel, delay and wake benches keep it running through their rows.
+* clock off, so the object rows need none, and each edge costs about 25 time points.
+* The channel, delay and wake benches keep it running through their rows.
 Vclk clksrc 0 pulse(0 {vddd} 0 1n 1n 249n 500n 35)
 Vpd pdsrc 0 pwl(0 0 100n {vddd} 0.52u {vddd} 0.521u 0)
 

@@ -7,8 +7,9 @@
 * keeper on src, and the node that needs it has not been found yet.
 * A flip moves vcom from ground to about 1.3 V as the ramped pixel's cell joins it, which takes
 * more Newton iterations than the default 50 a sweep point (itl2).
-* Since the gating switch got its src keeper, some sweep starts fail gmin and source
-* stepping and take their operating point from ngspice's transient fallback (four of nine
+* The comparator's DC curve folds back at its trip, so every sweep solves a fresh
+* operating point at the flip. Since the gating switch got its src keeper, some of those
+* fail gmin and source stepping and come from ngspice's transient fallback (four of nine
 * at slow_cold, one at fast_hot). The ratios and LSBs equal those of the runs before it.
 .option rshunt=1e12 itl1=500 itl2=500
 

@@ -20,7 +20,7 @@ Vdda vdda 0 pwl(0 0 100n {vdd})
 Vddd vddd 0 pwl(0 0 100n {vddd})
 
 * CLOCK AND POWER-DOWN DRIVE
-* Each bench's clksrc and pdsrc reach the logic's port buffers through 1 kOhm.
+* Each bench's clksrc and pdsrc reach the logic's input bridges through 1 kOhm.
 Rclk clksrc clk 1k
 Rpd pdsrc pd 1k
 

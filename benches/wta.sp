@@ -8,7 +8,10 @@ Bronze-Spot winner-take-all resolution
 * rshunt puts 1 TOhm from every node to ground (pA against the uA of the cells), as in the
 * epsilon bench. Without it, KLU lost sweep points at slow_cold with mismatch, even with
 * the gating switch's keeper on src.
-.option sparse rshunt=1e12
+* Every sweep's first point fails the direct Newton solve and converges by gmin stepping,
+* so noopiter skips the direct solve. That saves about 18 % of the iterations of a run,
+* with the same lead needed in every slow_cold sample.
+.option sparse rshunt=1e12 noopiter
 
 * SUPPLIES AND BIAS
 Vdda vdda 0 {vdd}

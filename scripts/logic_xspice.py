@@ -1,4 +1,4 @@
-"""Write the synthesised channel logic as ngspice XSPICE digital primitives behind kit port buffers."""
+"""Write the synthesised channel logic as ngspice XSPICE digital primitives, bridged at its ports."""
 
 import argparse
 import json
@@ -11,8 +11,8 @@ import logic_spice
 
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PREFIX = "sg13g2_"
-PORT_BUFFER = "sg13g2_buf_1"
-PORT_SLEW_NS = 0.1   # edge at a port buffer's input, for the first estimate only
+PORT_SLEW_NS = 0.1   # edge at an input port, for the first estimate only
+PORT_LOAD_FF = 5.0   # what an output port drives: one kit buffer's input and its wire
 STEP_NS = 0.001      # XSPICE's least delay, taken by every primitive inside a cell
 SLEW_SPAN = 0.6      # Liberty slews run from 20 % to 80 % of the swing
 
@@ -211,40 +211,28 @@ class Design:
             (self.inputs if info["direction"] == "input" else self.outputs).update(info["bits"])
 
         self.cells = sorted(module["cells"].items())
-        self.analog, self.digital = [], []
-        for instance, cell in self.cells:
-            if cell["type"] == PORT_BUFFER and self.is_port_buffer(cell, instance):
-                self.analog.append((instance, cell))
-            else:
-                check_mapped(cell["type"])
-                self.digital.append((instance, cell))
+        for _, cell in self.cells:
+            check_mapped(cell["type"])
         self.library = {name: Cell(name, group) for name, group in
                         liberty_cells(liberty_path, {cell["type"] for _, cell in self.cells}).items()}
         self.trace_nets()
-
-    def is_port_buffer(self, cell, instance):
-        return (pin_net(cell, "A", self.names, instance) in self.inputs
-                or pin_net(cell, "X", self.names, instance) in self.outputs)
 
     def name(self, bit):
         return self.names.get(bit, f"n{bit}")
 
     def trace_nets(self):
-        """Drivers, sinks and the side (transistor or digital) of every net."""
+        """Drivers and sinks of every net. Only the port nets are analog."""
         self.driver, self.sinks = {}, {}
         self.analog_nets = set(self.inputs) | set(self.outputs)
-        for side, cells in (("analog", self.analog), ("digital", self.digital)):
-            for instance, cell in cells:
-                for pin, direction in cell["port_directions"].items():
-                    bit = pin_net(cell, pin, self.names, instance)
-                    if side == "analog":
-                        self.analog_nets.add(bit)
-                    if direction == "output":
-                        if bit in self.driver or bit in self.inputs:
-                            raise ValueError(f"net {self.name(bit)} has two drivers")
-                        self.driver[bit] = (side, instance, cell, pin)
-                    else:
-                        self.sinks.setdefault(bit, []).append((side, instance, cell, pin))
+        for instance, cell in self.cells:
+            for pin, direction in cell["port_directions"].items():
+                bit = pin_net(cell, pin, self.names, instance)
+                if direction == "output":
+                    if bit in self.driver or bit in self.inputs:
+                        raise ValueError(f"net {self.name(bit)} has two drivers")
+                    self.driver[bit] = ("digital", instance, cell, pin)
+                else:
+                    self.sinks.setdefault(bit, []).append(("digital", instance, cell, pin))
         for bit in self.outputs:
             if bit not in self.driver:
                 raise ValueError(f"output {self.name(bit)} has no driver")
@@ -252,7 +240,7 @@ class Design:
             if bit not in self.driver and bit not in self.inputs:
                 raise ValueError(f"net {self.name(bit)} has no driver")
 
-        # Nets between a port buffer and the primitives cross a bridge
+        # Port nets cross a bridge into the primitives
         used = set(self.names.values())
         self.digital_name = {}
         for bit in set(self.driver) | set(self.sinks):
@@ -274,7 +262,8 @@ class Design:
         sinks = self.sinks.get(bit, [])
         pins = sum(self.library[cell["type"]].capacitance.get(pin, 0.0) for _, _, cell, pin in sinks)
         wire = logic_spice.WIRE_FF + logic_spice.PIN_WIRE_FF * max(len(sinks) - 1, 0)
-        return pins + wire * 1e-3
+        outside = PORT_LOAD_FF if bit in self.outputs else 0.0
+        return pins + (wire + outside) * 1e-3
 
     def timing(self):
         """Rise and fall delays (ns) of every output pin, with input slews from the drivers."""
@@ -331,21 +320,16 @@ class Writer:
                 self.ramp[bit] = (entry["rise_transition"] / SLEW_SPAN, entry["fall_transition"] / SLEW_SPAN)
 
     def emit(self, bit, line, delays):
-        """One primitive, and for a net that leaves through a dac_bridge a copy that ends
-        earlier by half the ramp, so that the port buffer sees mid-supply at the Liberty delay."""
+        """One primitive. A net that leaves through a dac_bridge is posted earlier by half
+        the ramp, so that the port crosses mid-supply at the Liberty delay."""
         design = self.design
         if bit not in self.ramp:
             self.lines.append(line(design.digital_name[bit], delays(0)))
             return
-        half = sum(self.ramp[bit]) / 4
-        digital = design.digital_name[bit]
-        if any(side == "digital" for side, *_ in design.sinks.get(bit, [])):
-            self.lines.append(line(digital, delays(0)))
-            self.lines.append(line(digital + "_early", delays(half), early=True))
-            self.dac_input[bit] = digital + "_early"
-        else:
-            self.lines.append(line(digital, delays(half)))
-            self.dac_input[bit] = digital
+        if design.sinks.get(bit):
+            raise ValueError(f"output {design.name(bit)} also feeds the logic, so it has no port buffer")
+        self.lines.append(line(design.digital_name[bit], delays(sum(self.ramp[bit]) / 4)))
+        self.dac_input[bit] = design.digital_name[bit]
 
     def model(self, kind, parameters):
         key = (kind, parameters)
@@ -375,8 +359,8 @@ class Writer:
         if bit is None:
             self.lines.append(f"A{label} {connection} {output} {self.model(kind, edges(own))}")
             return
-        self.emit(bit, lambda node, parameters, early=False:
-                  f"A{label}{'_early' if early else ''} {connection} {node} {self.model(kind, parameters)}",
+        self.emit(bit, lambda node, parameters:
+                  f"A{label} {connection} {node} {self.model(kind, parameters)}",
                   lambda less: edges(own - less))
 
     def cell(self, instance, cell):
@@ -432,12 +416,12 @@ class Writer:
             name = label if port == "out" else f"{label}_{pin}"
             ports = (lambda node: f"{node} NULL") if port == "out" else (lambda node: f"NULL {node}")
             self.emit(pin_net(cell, pin, self.design.names, instance),
-                      lambda node, words, early=False, name=name, ports=ports:
-                      f"A{name}{'_early' if early else ''} {' '.join(inputs)} {ports(node)} {self.model(kind, words)}",
+                      lambda node, words, name=name, ports=ports:
+                      f"A{name} {' '.join(inputs)} {ports(node)} {self.model(kind, words)}",
                       parameters)
 
     def bridges(self):
-        """adc_bridge from each port buffer into the primitives, dac_bridge back out."""
+        """adc_bridge from each input port into the primitives, dac_bridge out to each output port."""
         design = self.design
         reads, drives = [], []
         for bit, digital in sorted(design.digital_name.items()):
@@ -450,7 +434,7 @@ class Writer:
             model = self.model("adc_bridge", f"in_low={{vddd/2}} in_high={{vddd/2}} "
                                              f"rise_delay={ps(0)} fall_delay={ps(0)}")
             lines.append(f"Aread_{design.name(bit)} [{design.name(bit)}] [{digital}] {model}")
-            # The port buffer drives the primitives' pin capacitance and the wire
+            # The port's driver sees the pin capacitance of the cells behind it and the wire
             lines.append(f"XCread_{design.name(bit)} {design.name(bit)} vss cparasitic "
                          f"c={design.load(bit) * 1e3:.2f}f")
         for bit, digital in drives:
@@ -465,16 +449,11 @@ class Writer:
 
     def text(self, name, source, liberty):
         design = self.design
-        for instance, cell in design.digital:
+        for instance, cell in design.cells:
             self.cell(instance, cell)
         body = [f".subckt {name} {' '.join(design.ports)} vddd vss",
                 f"* Written by scripts/logic_xspice.py from {source}; delays from {Path(liberty).name}",
-                "", "* PORT BUFFERS"]
-        for instance, cell in design.analog:
-            nodes = [design.name(pin_net(cell, pin, design.names, instance)) for pin in ("X", "A")]
-            label = re.sub(r"\W", "_", instance).strip("_")
-            body.append(f"X{label} {' '.join(nodes)} vddd vss {cell['type']}")
-        body += ["", "* BRIDGES"] + self.bridges()
+                "", "* BRIDGES"] + self.bridges()
         body += ["", "* LOGIC"] + self.lines
         body += ["", "* PRIMITIVE MODELS"]
         body += [f".model {model} {kind}({parameters})" if parameters else f".model {model} {kind}"

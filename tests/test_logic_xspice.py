@@ -57,25 +57,25 @@ class LogicXspiceTest(unittest.TestCase):
         self.assertEqual(text.splitlines()[0], ".subckt dut clk pd a0 a1 y q vddd vss")
         self.assertEqual(text.splitlines()[-1], ".ends dut")
 
-    def test_port_buffers_stay_kit_cells_behind_bridges(self):
+    def test_ports_cross_bridges_at_the_pins(self):
         lines = self.convert(self.small())[1].splitlines()
-        self.assertIn("Xin_clk n10 clk vddd vss sg13g2_buf_1", lines)
-        self.assertIn("Xout_y y n15 vddd vss sg13g2_buf_1", lines)
-        self.assertIn("Aread_n10 [n10] [n10_d] adc_bridge_0", lines)
-        self.assertIn("Adrive_n15 [n15_d_early] [n15] dac_bridge_0", lines)
-        self.assertIn("Adrive_n18 [n18_d] [n18] dac_bridge_0", lines)
-        self.assertFalse([line for line in lines if line.startswith("X") and "sg13g2_a21oi_1" in line])
+        self.assertIn("Aread_clk [clk] [clk_d] adc_bridge_0", lines)
+        self.assertIn("Ain_clk clk_d n10 d_buffer_0", lines)
+        self.assertIn("Aout_y n15 y_d d_buffer_1", lines)
+        self.assertIn("Adrive_y [y_d] [y] dac_bridge_0", lines)
+        self.assertIn("Adrive_q [q_d] [q] dac_bridge_0", lines)
+        # No kit cell stays at transistor level, only the pin capacitances
+        self.assertEqual([line.split()[-2] for line in lines if line.startswith("X")], ["cparasitic"] * 4)
 
     def test_known_mapping_of_each_cell(self):
         lines = self.convert(self.small())[1].splitlines()
-        self.assertIn("Ainner_gate_0 [n12_d n13_d] inner_gate_0 d_and_0", lines)
-        self.assertIn("Agate [inner_gate_0 n14] n15_d d_nor_1", lines)
-        self.assertIn("Agate_early [inner_gate_0 n14] n15_d_early d_nor_2", lines)
-        self.assertIn("Aclear [n11_d ~n14] n16 d_nor_0", lines)
+        self.assertIn("Ainner_gate_0 [n12 n13] inner_gate_0 d_and_0", lines)
+        self.assertIn("Agate [inner_gate_0 n14] n15 d_nor_1", lines)
+        self.assertIn("Aclear [n11 ~n14] n16 d_nor_0", lines)
         self.assertIn("Atie n14 d_pullup_0", lines)
-        self.assertIn("Agate_clock_latch n14 ~n10_d NULL NULL latched_gate_clock NULL d_dlatch_0", lines)
-        self.assertIn("Agate_clock [n10_d latched_gate_clock] gated d_and_1", lines)
-        self.assertIn("Aflop n15_d gated NULL ~n16 n18_d NULL d_dff_0", lines)
+        self.assertIn("Agate_clock_latch n14 ~n10 NULL NULL latched_gate_clock NULL d_dlatch_0", lines)
+        self.assertIn("Agate_clock [n10 latched_gate_clock] gated d_and_1", lines)
+        self.assertIn("Aflop n15 gated NULL ~n16 n18 NULL d_dff_0", lines)
 
     def test_delays_from_the_liberty_tables(self):
         text = self.convert(self.small())[1]
@@ -84,19 +84,21 @@ class LogicXspiceTest(unittest.TestCase):
         self.assertEqual(models["d_nor_1"], "d_nor(rise_delay=189.0p fall_delay=189.0p)")
         self.assertEqual(models["d_nor_0"], "d_nor(rise_delay=40.0p fall_delay=40.0p)")
         self.assertEqual(models["d_and_1"], "d_and(rise_delay=70.0p fall_delay=70.0p)")
-        # What leaves by a 50 ps ramp is posted half a ramp early: the copy for y and the flop for q
-        self.assertEqual(models["d_nor_2"], "d_nor(rise_delay=164.0p fall_delay=164.0p)")
-        self.assertEqual(models["d_dff_0"], "d_dff(clk_delay=224.0p reset_delay=374.0p "
+        self.assertEqual(models["d_dff_0"], "d_dff(clk_delay=249.0p reset_delay=399.0p "
                                             "rise_delay=1.0p fall_delay=1.0p ic=2)")
+        # The output buffers leave by a 50 ps ramp, so they post half a ramp early: 40 ps less 25 ps
+        self.assertEqual(models["d_buffer_0"], "d_buffer(rise_delay=40.0p fall_delay=40.0p)")
+        self.assertEqual(models["d_buffer_1"], "d_buffer(rise_delay=15.0p fall_delay=15.0p)")
         self.assertIn("t_rise=50.0p t_fall=50.0p", models["dac_bridge_0"])
-        self.assertIn("XCread_n12 n12 vss cparasitic c=3.00f", text.splitlines())
+        # An input port carries its buffer's pin capacitance, 3 fF, and 1 fF of wire
+        self.assertIn("XCread_a0 a0 vss cparasitic c=4.00f", text.splitlines())
 
     def test_clear_faster_than_the_clock_takes_the_clock_delay(self):
         liberty = (CASES / "small.lib").read_text().replace('values ("0.40, 0.40", "0.40, 0.40")',
                                                              'values ("0.10, 0.10", "0.10, 0.10")')
         path = Path(self.folder.name) / "fast_clear.lib"
         path.write_text(liberty)
-        self.assertIn("clk_delay=224.0p reset_delay=224.0p", self.convert(self.small(), path)[1])
+        self.assertIn("clk_delay=249.0p reset_delay=249.0p", self.convert(self.small(), path)[1])
 
     def test_inverted_flop_output_is_a_second_flop(self):
         design = self.small()
@@ -110,8 +112,8 @@ class LogicXspiceTest(unittest.TestCase):
         status, text = self.convert(design)
         self.assertEqual(status, 0, text)
         lines = text.splitlines()
-        self.assertIn("Aflop n15_d gated NULL ~n16 n18_d NULL d_dff_0", lines)
-        self.assertIn("Aflop_Q_N n15_d gated NULL ~n16 NULL n19_d d_dff_0", lines)
+        self.assertIn("Aflop n15 gated NULL ~n16 n18 NULL d_dff_0", lines)
+        self.assertIn("Aflop_Q_N n15 gated NULL ~n16 NULL n19 d_dff_0", lines)
 
     def test_flops_and_latches_power_up_unknown(self):
         text = self.convert(self.small())[1]
@@ -136,6 +138,11 @@ class LogicXspiceTest(unittest.TestCase):
 
     def test_missing_liberty_fails(self):
         self.assertEqual(self.convert(self.small(), Path(self.folder.name) / "none.lib"), (1, ""))
+
+    def test_output_port_feeding_the_logic_fails(self):
+        design = self.small()
+        design["modules"]["small"]["cells"]["$gate"]["connections"]["A2"] = [6]
+        self.assertEqual(self.convert(design), (1, ""))
 
     def test_undriven_net_fails(self):
         design = self.small()

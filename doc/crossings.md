@@ -98,4 +98,4 @@ The epsilon bench sweeps pixel 0 against backgrounds of 1.3, 1.5 and 2.2 V at co
 | shifter_low_high | 1.755 | 22.36 | 6.14 | 2.151, 1.631 | 2 | pass; LSB above the plan |
 | shifter_high_low | 2.237 | 12.64 | 3.63 | 1.647, 1.137 | 0 | pass; LSB below the plan |
 
-The transient fallbacks count the operating points at sweep starts that ngspice found only from a transient. Those sweeps still gave trips. The LSB follows vdda, because the epsilon transistor's gate is at vdda, so it leaves the plan's 4 to 6 mV at the low and high analog supply with the opposite process. No row of the specification bounds it, and calibration sets the code at the supply in use. The miss at ss_bcs_passives stands in signoff/pending.
+The transient fallbacks count the operating points at the flips that ngspice found only from a transient. Those sweeps still gave trips. The LSB follows vdda, because the epsilon transistor's gate is at vdda, so it leaves the plan's 4 to 6 mV at the low and high analog supply with the opposite process. No row of the specification bounds it, and calibration sets the code at the supply in use. The miss at ss_bcs_passives stands in signoff/pending.

@@ -77,7 +77,7 @@ Every port bit has a kit buffer (sg13g2_buf_1) in the netlist, so that the 20 ns
 
 logic_cosim runs the synthesised netlist in Icarus through d_cosim. A kit buffer at each input presents a real gate load and hands a clean edge to the adc_bridge, whose threshold is vddd/2. A kit buffer at each output, driven by a dac_bridge from 0 to vddd, gives the outputs real drive and edges. The bridges use 50 ps delays in place of the XSPICE default of 1 ns.
 
-logic_xspice keeps the port buffers as kit cells and maps every other cell to ngspice's XSPICE digital primitives, whose events ngspice rolls back with a rejected time step, which d_cosim cannot do. The note "Logic path for the long benches" gives its mapping, delays and equivalence runs.
+logic_xspice maps every cell, the port buffers included, to ngspice's XSPICE digital primitives, with a bridge at each port, whose events ngspice rolls back with a rejected time step, which d_cosim cannot do. The note "Logic path for the long benches" gives its mapping, delays and equivalence runs.
 
 logic_tr is the same netlist as kit cells. scripts/logic_spice.py takes each cell's pin order from the kit's SPICE library and puts an estimated wire load (cparasitic, 1 fF plus 1 fF for each further pin) on every net inside the block, until the block is routed.
 

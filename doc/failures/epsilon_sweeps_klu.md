@@ -34,4 +34,8 @@ With both settings and the final start-up sink, `signoff sim signoff/bronze_spot
 
 ## After the src keeper
 
-In the whole .ci/run with the keeper drawn, four of the nine sweep starts at slow_cold (code 4, 16 and 31 at 2.2 V, code 31 at 1.5 V) and one at fast_hot (code 4 at 1.3 V) failed dynamic gmin, true gmin and source stepping, and took their operating points from ngspice's transient fallback. Before the keeper every one converged by gmin stepping. The ratios and LSBs are unchanged (1.857, 2.323 and 1.743 at tt, slow_cold and fast_hot), but the slow_cold run took 1,296 s against 438 s at most before. At the crossing of ss MOS with bcs passives the fallback also failed for code 16 at 2.2 V, so that crossing has no figure. The cause is not found yet. The keeper is what triggers it: on the slow_cold deck that signoff wrote, cut to code 4 at 2.2 V, the sweep's operating point took the fallback (162 s), and with the keeper's two devices and their capacitors taken out of the extracted netlist it converged by gmin stepping (34 s), with the same trip of 2.20756 V.
+In the whole .ci/run with the keeper drawn, four of the nine sweeps at slow_cold (code 4, 16 and 31 at 2.2 V, code 31 at 1.5 V) and one at fast_hot (code 4 at 1.3 V) took an operating point from ngspice's transient fallback. Before the keeper every one converged by gmin stepping. The ratios and LSBs are unchanged (1.857, 2.323 and 1.743 at tt, slow_cold and fast_hot), but the slow_cold run took 1,296 s against 438 s at most before. At the crossing of ss MOS with bcs passives the fallback also failed for code 16 at 2.2 V, so that crossing has no figure. On the slow_cold deck that signoff wrote, cut to code 4 at 2.2 V, the fallback cost 162 s, and with the keeper's two devices and their capacitors taken out of the extracted netlist the same sweep converged by gmin stepping (34 s), with the same trip of 2.20756 V.
+
+The fallback comes at the flip, not at the sweep's start. Every sweep's log shows two operating points, the start and one more at the flip, and only the second falls back. On the cut deck swept from 2.2070 V to 2.2085 V in 0.1 mV steps, the first stage's output (amp) fell 1.7974, 1.7749 and then 0.6542 V, while the comparator node moved from 1.0935 V to 1.1016 V and went on rising to 1.226 V. The slope of amp grows without bound at 2.2076 V, so the comparator's DC curve folds back there, and the step to the other branch cannot be taken by Newton iteration from the last point, even with 500 iterations. ngspice then solves a fresh operating point, and at 2.2 V after the keeper its gmin and source stepping end on the branch that no longer exists there. The fold is the comparator's own small hysteresis, through the node's 0.13 V move at the flip.
+
+These did not remove or cheapen the fallback on the cut deck: noopiter, itl1 100, gminfactor 3, and the fallback's own transient shortened to 2 us or 1 us (later points then failed again) or run with a 500 ns or 1 us step (the same time). A transient ramp of the pixel in place of the DC sweep avoided the fold, in 45 to 60 s, but read the trip 3.7, 5.4 and 8.0 mV late at 5, 10 and 20 mV/us against the fold at 2.20766 V, which is as large as an LSB. The bench therefore keeps the DC sweep and its fallbacks.

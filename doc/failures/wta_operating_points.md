@@ -24,3 +24,7 @@ At slow_cold Sparse alone was not enough. Mismatch samples 1 to 3 started 48 or 
 ## With the src keeper
 
 The gating switch now parks src while it is open (see the note on the long benches' stop), so we tried KLU again without rshunt, with the sweep in 2 mV steps. `signoff sim signoff/bronze_spot.toml wta --corner tt` found every operating point by gmin stepping in all eight samples (lead needed 38 to 42 mV, about 170 s a run with seven runs sharing the machine), and so did the nominal runs at slow_cold and fast_hot (30 and 44 mV). At slow_cold with mismatch, though, three of the eight samples ended with a lead that did not rise along a sweep, which is how lost sweep points show. The bench therefore keeps Sparse and rshunt, and keeps the 2 mV steps, which halve the points of each sweep.
+
+## Skipping the direct solve
+
+Every sweep's first point failed ngspice's direct Newton solve (100 iterations) and then converged by dynamic gmin stepping, so the deck sets `noopiter`. On eight sweeps of the deck at tt (1.36 V, two enabled cells) that took the run from 4,496 to 3,688 Newton iterations, with the same sweep values to the last printed digit. `signoff sim signoff/bronze_spot.toml wta --corner slow_cold` then gave the same lead needed in all eight samples as the whole run before it (30 to 34 mV), with no transient fallback. Other gmin settings did not help: gminfactor 3, 30 and 100 took as many or more iterations, spice3 gmin stepping (gminsteps 3 and 6) failed and fell back to the transient, and a larger itl2 only added failed iterations before the gmin stepping.
