@@ -145,15 +145,15 @@ The first build was then read and run as a whole, on this machine. Its findings 
    * - 12
      - The logic ran in ngspice by d_cosim, which cannot abandon a time step. At slow_cold with reltol 1e-4, one of two passed lines whose obj lines fell 43 ps apart stayed high to the end of the run.
      - serious
-     - The long benches run the logic as ngspice's XSPICE digital primitives (logic_xspice), generated from the synthesised netlist with the Liberty delays, which ngspice rolls back with a rejected step. The supply and powerdown benches keep the kit's cells at transistor level. d_cosim's limit is written down in the note on the logic path for the long benches, and no bench uses it.
+     - The long benches run the logic as ngspice's XSPICE digital primitives (logic_xspice), generated from the synthesised netlist with the Liberty delays and bridged at its ports, which ngspice rolls back with a rejected step. The supply and powerdown benches keep the kit's cells at transistor level. d_cosim's limit is written down in the note on the logic path for the long benches, and no bench uses it.
      - the obj_release test (two obj lines falling 40 ps apart); the equivalence runs of that note
-     - yes: obj_release passes in the tests. On the lost-event deck at slow_cold and on one calibration deck at tt, the XSPICE view gives the same edges on every logic output as the transistor-level cells (the note on the logic path for the long benches). On the calibration deck the transistor-level cells ran through only at reltol 1e-4 with cshunt 5 fF, and that pair is the one compared. At the bench's own reltol 1e-3 they flipped two flops with no error from ngspice, while the XSPICE view ran through.
+     - yes: obj_release passes in the tests, and on it the bridged view gives the same edges as the transistor-level cells (worst skew 173 ps). On the lost-event deck at slow_cold and on one calibration deck at tt, the first version of the view, with its port buffers at transistor level, gave the same edges on every logic output as the transistor-level cells. The bridged view gives the same edges as that first version on both decks, apart from its glitch-free power-up and two pulses of 68 and 142 ps on winner lines while a saturated spot resolves, and the same as the transistor-level cells up to 16.9 us of the lost-event deck, where those stopped (the note on the logic path for the long benches). At the bench's own reltol 1e-3 the transistor-level cells flipped two flops on the calibration deck with no error from ngspice, while the XSPICE view ran through.
    * - 13
      - CI took 51.5 min, and its slowest run 22.9 min against ngspice's 30-minute limit for one run. Every deck factored with Sparse.
      - serious
-     - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives, driven through 1 kOhm and loaded by 5 fF. The calibration bench stops its clock after calibration, and the wta sweeps step 2 mV. Each bench's cost is measured.
+     - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives bridged at its ports, driven through 1 kOhm and loaded by 5 fF. The calibration bench stops its clock after calibration, and the wta sweeps step 2 mV without the direct Newton solve. Each bench's cost is measured.
      - the table of CPU time of the benches
-     - no: a whole .ci/run on a clean clone took 64.4 minutes and 423 CPU minutes (the CPU time note), against 53.9 and 370 before the src keeper. The longest run was 1,296 s (epsilon at slow_cold, with four operating points from the transient fallback). The wta bench factors with Sparse, where KLU did not hold its figures, and the calibration bench is half of the total
+     - no: a whole .ci/run on a clean clone took 38.5 minutes and 230 CPU minutes of runs (the CPU time note), against 64.4 and 423 before the logic was bridged at its ports. signoff starts the supply run last, by the order of the locked rows, and its 693 s with the logic at transistor level end the run. The longest run was epsilon at slow_cold, 956 s, with four operating points from the transient fallback. The wta bench factors with Sparse, where KLU did not hold its figures
    * - 14
      - On an exact tie of two or three pixels two or three winner lines were high, while the port table promises a one-hot winner.
      - moderate
@@ -165,7 +165,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - moderate
      - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open had none either, and the switch now parks it with a 0.15 uA keeper on vbn, drawn in the slice. The epsilon and wta decks keep rshunt 1 TOhm, which their operating points still need at slow_cold with the keeper. The flips needed more Newton iterations a sweep point (see the notes on the start-up sense node, the epsilon sweeps and the WTA operating points). With KLU a failed step could leave NaN in every node. The keeper cured that in the nominal calibration run but not in mismatch samples at slow_cold, so the long benches keep chgtol 1e-15 and start from zero with a supply ramp instead of an operating point in power-down, and say so (see the note on that stop).
      - every bench's log; the epsilon bench at every corner
-     - partly: in the whole .ci/run every run of the long benches went through, with the calibration rows met in all 15 runs and decision_delay 480 ns at slow_cold. The epsilon bench met epsilon_adaptation (1.743 at worst, fast_hot), but four of its sweep starts at slow_cold and one at fast_hot took the transient fallback after the keeper went in, and the deck says so. No other run of that sign-off started from it (its logs read for 'Transient op started')
+     - partly: in the whole .ci/run every run of the long benches went through, with the calibration rows met in all 15 runs and decision_delay 480 ns at slow_cold. The epsilon bench met epsilon_adaptation (1.743 at worst, fast_hot), but four of its flips at slow_cold and one at fast_hot took the transient fallback after the keeper went in, at the fold of the comparator's DC curve, and the deck says so. No other run of that sign-off started from it (its logs read for 'Transient op started')
    * - 16
      - The epsilon transistor's gate is at vdda, so epsilon follows the analog supply, and how far it moves over 3.0 to 3.6 V after a calibration at 3.3 V was not known.
      - moderate

@@ -48,3 +48,7 @@ In the whole .ci/run on a clean clone with the keeper drawn and these settings, 
 The four long benches (channel, calibration, delay, wake) set chgtol 1e-15, so the comparators' flips take short steps, and start from zero with uic while the supplies ramp in 100 ns with pd high, as the chip powers up, instead of solving an operating point in power-down. The post scripts read the release as the first fall of pd after it has been high.
 
 With both, every run we made went through: calibration at tt with its five samples (577 to 641 s a run, three at a time, 24,300 to 25,800 time points, every row met), and the delay bench at tt, slow_cold and fast_hot (winner_ns 220, 470 and 130, 343 to 363 s a run). In the whole .ci/run on a clean clone that followed, all 15 calibration runs, the three runs each of channel, delay and wake, and every other bench went through, none from ngspice's transient fallback (733 to 889 s a calibration run, eight runs at a time). That whole run cost 370 CPU minutes, and the calibration bench 200 of them.
+
+### A clock without analog edges
+
+With the logic bridged at its ports, we tried the bench clock as an XSPICE oscillator (d_osc at 2 MHz) on the logic's digital clock net, so that its edges would set no breakpoints in the analog solution. On the calibration deck at tt the run stopped on 'timestep too small' at 2.00074 us, at the first search step, where the comparators flip. Each analog clock edge starts the comparators' flips from a short time step, and without it the flip began inside a long step. The benches keep the clock as a voltage source through 1 kOhm.
