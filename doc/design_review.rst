@@ -153,7 +153,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - serious
      - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives bridged at its ports, driven through 1 kOhm and loaded by 5 fF. The calibration bench stops its clock after calibration, and the wta sweeps step 2 mV without the direct Newton solve. Each bench's cost is measured.
      - the table of CPU time of the benches
-     - no: a whole .ci/run on a clean clone took 38.5 minutes and 230 CPU minutes of runs (the CPU time note), against 64.4 and 423 before the logic was bridged at its ports. signoff starts the supply run last, by the order of the locked rows, and its 693 s with the logic at transistor level end the run. The longest run was epsilon at slow_cold, 956 s, with four operating points from the transient fallback. The wta bench factors with Sparse, where KLU did not hold its figures
+     - no: a whole .ci/run on a clean clone took 38.5 minutes and 230 CPU minutes of runs (the CPU time note), against 64.4 and 423 before the logic was bridged at its ports, and a second run of the same benches 44.5 minutes and 264 CPU minutes. signoff starts the supply run last, by the order of the locked rows, and its 693 s with the logic at transistor level end the run. The longest run was epsilon at slow_cold, 956 s and 1,147 s in the two runs, with four operating points from the transient fallback. The wta bench factors with Sparse, where KLU did not hold its figures
    * - 14
      - On an exact tie of two or three pixels two or three winner lines were high, while the port table promises a one-hot winner.
      - moderate

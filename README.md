@@ -14,7 +14,7 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone (2026-12-24, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The run took 38.5 minutes and 230 CPU minutes, still over the 30 minutes that CI may take (see the CPU time note in doc/).
+The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone (2026-12-24, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The run took 38.5 minutes and 230 CPU minutes, and a second run of the same benches 44.5 minutes, with the same figures. Both are over the 30 minutes that CI may take (see the CPU time note in doc/).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The benches run with KLU, except the wta bench (Sparse, see the note on the WTA operating points), and every bench that holds slices simulates the slice extracted from its layout. The long benches (channel, calibration, delay, wake) run at reltol 1e-3 with chgtol 1e-15, start from zero with a supply ramp, and run the logic as XSPICE primitives bridged at its ports, with the clock and pd driven through 1 kOhm and the outputs loaded by 5 fF. The calibration bench stops its clock after calibration. The supply and powerdown benches run the logic at transistor level, at the configuration's reltol 1e-4.
 
-A whole .ci/run on a clean clone of this build (empty HOME, 8 cores, 2026-12-24) took 38.5 minutes of wall time and 230 CPU minutes of runs, and ended SIGNOFF OPEN for bronze_spot (only the pending rows open) and SIGNOFF PASS for the slice. That is still over the 30 minutes that CI may take, against 64.4 minutes and 423 CPU minutes for the build before. Every figure of the run equals that of the build before. The table gives each bench's runs, timed from the deck's writing to the post script's record, with eight runs sharing the 8 cores.
+A whole .ci/run on a clean clone of this build (empty HOME, 8 cores, 2026-12-24) took 38.5 minutes of wall time and 230 CPU minutes of runs, and ended SIGNOFF OPEN for bronze_spot (only the pending rows open) and SIGNOFF PASS for the slice. That is still over the 30 minutes that CI may take, against 64.4 minutes and 423 CPU minutes for the build before. Every figure of the run equals that of the build before. A second whole run, of the same benches with only documents changed, took 44.5 minutes and 264 CPU minutes with the same figures. Each of its runs took 10 to 30 % longer, the longest epsilon at slow_cold with 1,147 s, so the machine's speed varies between runs by that much. The table gives each bench's runs, timed from the deck's writing to the post script's record, with eight runs sharing the 8 cores.
 
 | Bench | Runs | Wall time a run (s) | CPU minutes in all | Before (CPU minutes) | Notes |
 |---|---|---|---|---|---|
