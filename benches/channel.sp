@@ -1,4 +1,4 @@
-* channel: whole channel with its logic, calibration on a dark frame, then three rows
+* channel: whole channel with its logic, calibration on a dark frame, then six rows
 .include benches/long_bench.inc
 
 * CLOCK AND POWER-DOWN

@@ -230,9 +230,9 @@ class Design:
                 if direction == "output":
                     if bit in self.driver or bit in self.inputs:
                         raise ValueError(f"net {self.name(bit)} has two drivers")
-                    self.driver[bit] = ("digital", instance, cell, pin)
+                    self.driver[bit] = (instance, cell, pin)
                 else:
-                    self.sinks.setdefault(bit, []).append(("digital", instance, cell, pin))
+                    self.sinks.setdefault(bit, []).append((instance, cell, pin))
         for bit in self.outputs:
             if bit not in self.driver:
                 raise ValueError(f"output {self.name(bit)} has no driver")
@@ -244,11 +244,6 @@ class Design:
         used = set(self.names.values())
         self.digital_name = {}
         for bit in set(self.driver) | set(self.sinks):
-            touches = [entry for entry in self.sinks.get(bit, []) if entry[0] == "digital"]
-            if bit in self.driver and self.driver[bit][0] == "digital":
-                touches.append(self.driver[bit])
-            if not touches:
-                continue
             if bit in self.analog_nets:
                 name = self.name(bit) + "_d"
                 if name in used:
@@ -260,7 +255,7 @@ class Design:
     def load(self, bit):
         """Pin capacitance from the Liberty file and the wire estimate of logic_tr, in pF."""
         sinks = self.sinks.get(bit, [])
-        pins = sum(self.library[cell["type"]].capacitance.get(pin, 0.0) for _, _, cell, pin in sinks)
+        pins = sum(self.library[cell["type"]].capacitance.get(pin, 0.0) for _, cell, pin in sinks)
         wire = logic_spice.WIRE_FF + logic_spice.PIN_WIRE_FF * max(len(sinks) - 1, 0)
         outside = PORT_LOAD_FF if bit in self.outputs else 0.0
         return pins + (wire + outside) * 1e-3
@@ -270,7 +265,7 @@ class Design:
         slew = {}
         for _ in range(4):
             delays = {}
-            for side, instance, cell, pin in self.driver.values():
+            for instance, cell, pin in self.driver.values():
                 library = self.library[cell["type"]]
                 load = self.load(pin_net(cell, pin, self.names, instance))
                 if base_name(cell["type"]) in TIES:
@@ -314,8 +309,8 @@ class Writer:
         self.delays = design.timing()
         self.lines, self.models = [], {}
         self.ramp, self.dac_input = {}, {}
-        for bit, (side, instance, cell, pin) in design.driver.items():
-            if side == "digital" and bit in design.analog_nets:
+        for bit, (instance, cell, pin) in design.driver.items():
+            if bit in design.analog_nets:
                 entry = self.delays[(instance, pin)]
                 self.ramp[bit] = (entry["rise_transition"] / SLEW_SPAN, entry["fall_transition"] / SLEW_SPAN)
 
@@ -427,8 +422,7 @@ class Writer:
         for bit, digital in sorted(design.digital_name.items()):
             if bit not in design.analog_nets:
                 continue
-            side = design.driver.get(bit, ("analog",))[0]
-            (drives if side == "digital" else reads).append((bit, digital))
+            (drives if bit in design.driver else reads).append((bit, digital))
         lines = []
         for bit, digital in reads:
             model = self.model("adc_bridge", f"in_low={{vddd/2}} in_high={{vddd/2}} "
@@ -438,7 +432,7 @@ class Writer:
             lines.append(f"XCread_{design.name(bit)} {design.name(bit)} vss cparasitic "
                          f"c={design.load(bit) * 1e3:.2f}f")
         for bit, digital in drives:
-            side, instance, cell, pin = design.driver[bit]
+            instance, cell, pin = design.driver[bit]
             entry = self.delays[(instance, pin)]
             rise = ps(entry["rise_transition"] / SLEW_SPAN)
             fall = ps(entry["fall_transition"] / SLEW_SPAN)

@@ -93,6 +93,20 @@ class LogicXspiceTest(unittest.TestCase):
         # An input port carries its buffer's pin capacitance, 3 fF, and 1 fF of wire
         self.assertIn("XCread_a0 a0 vss cparasitic c=4.00f", text.splitlines())
 
+    def test_output_buffer_delay_counts_the_outside_load(self):
+        # The buffer's rise grows from 40 ps at 1 fF to 130 ps at 10 fF, so at the 1 fF of
+        # wire and the 5 fF outside it is 90 ps, a mean of 65 ps with the fall, less 25 ps
+        liberty = (CASES / "small.lib").read_text()
+        flat = 'cell_rise (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01"); values ("0.04, 0.04", "0.04, 0.04"); }'
+        self.assertEqual(liberty.count(flat), 1)
+        path = Path(self.folder.name) / "loaded.lib"
+        path.write_text(liberty.replace(flat, flat.replace('values ("0.04, 0.04", "0.04, 0.04")',
+                                                           'values ("0.04, 0.13", "0.04, 0.13")')))
+        text = self.convert(self.small(), path)[1]
+        models = dict(re.findall(r"^\.model (\S+) (.*)$", text, re.M))
+        model = next(line.split()[-1] for line in text.splitlines() if line.startswith("Aout_y "))
+        self.assertEqual(models[model], "d_buffer(rise_delay=40.0p fall_delay=40.0p)")
+
     def test_clear_faster_than_the_clock_takes_the_clock_delay(self):
         liberty = (CASES / "small.lib").read_text().replace('values ("0.40, 0.40", "0.40, 0.40")',
                                                              'values ("0.10, 0.10", "0.10, 0.10")')

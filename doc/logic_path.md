@@ -40,7 +40,7 @@ The delays do not follow the corner. At slow_cold the cells at transistor level 
 
 ## Tests
 
-tests/test_logic_xspice.py checks the mapping of a small hand-written netlist and Liberty file in tests/cases/logic_xspice (ports, bridges, primitives, delays, the clear rule, unknown start), that an unknown cell, a garbled netlist, a garbled or missing Liberty file, an undriven net and an output port that also feeds the logic fail, and that every gate of the mapping gives the kit's Liberty function on all its inputs.
+tests/test_logic_xspice.py checks the mapping of a small hand-written netlist and Liberty file in tests/cases/logic_xspice (ports, bridges, primitives, delays, the outside load of an output port, the clear rule, unknown start), that an unknown cell, a garbled netlist, a garbled or missing Liberty file, an undriven net and an output port that also feeds the logic fail, and that every gate of the mapping gives the kit's Liberty function on all its inputs.
 
 tests/test_logic_release.py runs tests/logic/obj_release.sp in ngspice on logic_xspice at tt (bench buffers at transistor level, 50 MHz clock, KLU). After a calibration on a dark frame it sets obj0 and obj3 high, then drops obj3 and, 40 ps later, obj0. It requires code 3 at cal_done, both passed lines to rise and fall once, each within 1 ns of its obj line, winner3 to follow, no_object high at the end, and at least one rolled-back step in the run.
 
