@@ -26,8 +26,8 @@ def line(code, level, eps_mv, kind="record", vds=None):
 def log(eps=None, extra=()):
     """Run log with epsilon 5 mV a code at 1.3 V, 4 at 1.5 V and 2 at 2.2 V unless given."""
     eps = eps or {}
-    rows = ["Note: Starting dynamic gmin stepping"]
-    for code in (4, 16, 31):
+    rows = ["Note: Starting dynamic gmin stepping", "hold 1.52489"]
+    for code in (3, 4, 16, 31):
         for level, per_code in zip(LEVELS, (5, 4, 2)):
             rows.append(line(code, level, eps.get((code, level), per_code * code)))
     return "\n".join(rows + list(extra)) + "\n"
@@ -43,7 +43,7 @@ class Figures(unittest.TestCase):
         self.assertEqual([result["vds_1p3"], result["vds_1p5"], result["vds_2p2"]], [1.9, 1.8, 1.4])
 
     def test_worst_ratio_either_order(self):
-        first = epsilon.figures(epsilon.records(log({(4, 2.2): 10})))
+        first = epsilon.figures(epsilon.records(log({(3, 2.2): 7.5})))
         last = epsilon.figures(epsilon.records(log({(31, 2.2): 4 * 31 / 1.6})))
         self.assertAlmostEqual(first["ratio"], 1.6, places=3)
         self.assertAlmostEqual(last["ratio"], 1.6, places=3)
@@ -56,7 +56,24 @@ class Figures(unittest.TestCase):
                 epsilon.run(folder, 1.2)
         values = printed(output.getvalue())
         self.assertAlmostEqual(values["ratio"], 2, places=3)
+        self.assertAlmostEqual(values["hold_v"], 1.525, places=3)
         self.assertIn("vds_2p2", values)
+
+    def test_missing_hold_fails(self):
+        text = "\n".join(row for row in log().splitlines() if not row.startswith("hold"))
+        with self.assertRaises(MeasureError):
+            epsilon.hold_levels(text, 1)
+
+    def test_garbled_hold_fails(self):
+        for bad in ("hold $hold", "hold", "hold 1.5x", "hold nan", "hold -1.5"):
+            with self.subTest(bad=bad):
+                text = log().replace("hold 1.52489", bad)
+                with self.assertRaises(MeasureError):
+                    epsilon.hold_levels(text, 1)
+
+    def test_extra_hold_fails(self):
+        with self.assertRaises(MeasureError):
+            epsilon.hold_levels(log(extra=["hold 1.6"]), 1)
 
     def test_pixel_that_never_passed_fails(self):
         text = log().replace("trip 1.322857", "trip -1")
@@ -78,6 +95,11 @@ class Figures(unittest.TestCase):
         with self.assertRaises(MeasureError):
             epsilon.figures(epsilon.records(text))
 
+    def test_missing_code_3_fails(self):
+        text = "\n".join(row for row in log().splitlines() if not row.startswith("record code 3 "))
+        with self.assertRaises(MeasureError):
+            epsilon.figures(epsilon.records(text))
+
     def test_missing_log_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(MeasureError):
@@ -85,8 +107,8 @@ class Figures(unittest.TestCase):
 
 
 def code_in_use_log(dark_mv=15.0, reference_dark_mv=14.0, lsb_mv=4.8):
-    rows = [line(3, 1.3, dark_mv), line(3, 1.5, 12.0), line(3, 2.2, 6.0),
-            line(3, 1.3, reference_dark_mv, "reference"), line(31, 1.3, 31 * lsb_mv, "reference")]
+    rows = ["hold 1.32", line(3, 1.3, dark_mv), line(3, 1.5, 12.0), line(3, 2.2, 6.0),
+            "hold 1.52", line(3, 1.3, reference_dark_mv, "reference"), line(31, 1.3, 31 * lsb_mv, "reference")]
     return "\n".join(rows) + "\n"
 
 
@@ -109,6 +131,22 @@ class CodeInUse(unittest.TestCase):
         text = code_in_use_log(dark_mv=20.0, reference_dark_mv=10.0)
         self.assertAlmostEqual(epsilon_mv_of(epsilon.records(text)[(3, 1.3)]), 20, places=3)
         self.assertAlmostEqual(epsilon_mv_of(epsilon.records(text, "reference")[(3, 1.3)]), 10, places=3)
+
+    def test_printed_holds_in_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "run.log").write_text(code_in_use_log())
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                epsilon_code_in_use.run(folder, 1.2)
+        values = printed(output.getvalue())
+        self.assertAlmostEqual(values["hold_v"], 1.32, places=3)
+        self.assertAlmostEqual(values["hold_reference_v"], 1.52, places=3)
+
+    def test_missing_reference_hold_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "run.log").write_text(code_in_use_log().replace("hold 1.52\n", ""))
+            with self.assertRaises(MeasureError):
+                epsilon_code_in_use.run(folder, 1.2)
 
     def test_missing_reference_fails(self):
         text = "\n".join(row for row in code_in_use_log().splitlines() if not row.startswith("reference code 31"))

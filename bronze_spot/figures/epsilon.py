@@ -1,4 +1,4 @@
-"""Epsilon against background, from the trip levels of a ramped pixel."""
+"""Epsilon against background, from the switching levels of a ramped pixel."""
 
 import math
 import re
@@ -8,6 +8,7 @@ from bronze_spot.measure import MeasureError
 
 PIXELS = 8
 RECORD = re.compile(r"(\w+) code (\S+) background (\S+) trip (\S+) sweep_end (\S+) vds (\S+)$")
+HOLD = re.compile(r"hold (\S+)$")
 
 
 def records(log_text, kind="record"):
@@ -31,6 +32,25 @@ def records(log_text, kind="record"):
     return found
 
 
+def hold_levels(log_text, count):
+    """Levels of pixel 0's held outputs, in the order that the deck set them."""
+    levels = []
+    for line in log_text.splitlines():
+        if not line.startswith("hold"):
+            continue
+        match = HOLD.match(line.strip())
+        try:
+            level = float(match.group(1)) if match else math.nan
+        except ValueError:
+            level = math.nan
+        if not math.isfinite(level) or level <= 0:
+            raise MeasureError(f"unreadable hold level: {line.strip()}")
+        levels.append(level)
+    if len(levels) != count:
+        raise MeasureError(f"{len(levels)} hold levels in the log, {count} expected")
+    return levels
+
+
 def epsilon_mv(trip, background):
     """Trip level less the row average at that moment, seven pixels at the background."""
     average = ((PIXELS - 1) * background + trip) / PIXELS
@@ -47,7 +67,7 @@ def missing(found, codes, levels):
         raise MeasureError(f"no record for code and background {absent}")
 
 
-def figures(found, codes=(4, 16, 31), low=1.5, high=2.2, dark=1.3):
+def figures(found, codes=(3, 4, 16, 31), low=1.5, high=2.2, dark=1.3):
     missing(found, codes, (dark, low, high))
     result = {}
     ratios = []
@@ -72,5 +92,8 @@ def read_log(folder):
 
 
 def run(folder, supply):
-    for name, value in figures(records(read_log(folder))).items():
+    text = read_log(folder)
+    result = figures(records(text))
+    result["hold_v"] = hold_levels(text, 1)[0]
+    for name, value in result.items():
         print(f"{name} = {value:.4g}")

@@ -1,6 +1,6 @@
 """Epsilon at the calibrated code against vdda, referred to the calibration supply."""
 
-from bronze_spot.figures.epsilon import epsilon_mv, level_name, missing, read_log, records
+from bronze_spot.figures.epsilon import epsilon_mv, hold_levels, level_name, missing, read_log, records
 
 CODE = 3
 FULL_SCALE = 31
@@ -25,5 +25,7 @@ def figures(found, reference, code=CODE, levels=LEVELS):
 
 def run(folder, supply):
     text = read_log(folder)
-    for name, value in figures(records(text), records(text, "reference")).items():
+    result = figures(records(text), records(text, "reference"))
+    result["hold_v"], result["hold_reference_v"] = hold_levels(text, 2)
+    for name, value in result.items():
         print(f"{name} = {value:.4g}")
