@@ -73,29 +73,29 @@ The slice bench steps the comparator node current of the extracted slice by +-1 
 
 ## Epsilon at the code in use
 
-The epsilon transistor's gate is at vdda (pdb), so epsilon and its LSB follow the analog supply, while calibration sets the code at one supply only. benches/epsilon_code_in_use.sp holds code 3, the result of a calibration at 3.3 V at tt, and ramps pixel 0 against backgrounds of 1.3, 1.5 and 2.2 V as the epsilon bench does, with the same row netlist (benches/epsilon_row.inc). In each run it also measures code 3 and code 31 at 1.3 V with vdda at 3.3 V, as the reference. The dark change is the epsilon at 1.3 V less that reference, in LSB at 3.3 V (code 31 at 1.3 V over 31, 4.813 mV). The sweeps step 1 mV, which resolves epsilon to about 0.9 mV, or 0.2 LSB.
+The epsilon transistor's gate is at vdda (pdb), so epsilon and its LSB follow the analog supply, while calibration sets the code at one supply only. benches/epsilon_code_in_use.sp holds code 3, the result of a calibration at 3.3 V at tt, and measures its switching points against backgrounds of 1.3, 1.5 and 2.2 V with the held outputs of the epsilon bench, on the same row netlist (benches/epsilon_row.inc). In each run it also measures code 3 and code 31 at 1.3 V with vdda at 3.3 V, as the reference, after taking the hold level again at 3.3 V. The dark change is the epsilon at 1.3 V less that reference, in LSB at 3.3 V (code 31 at 1.3 V over 31, 4.825 mV). The switching points are interpolated to about 0.01 mV.
 
-The run is `signoff sim -j 2 crossings/crossings.toml epsilon_code_in_use --corner tt --at vdd=3.0,3.3,3.6`, on the extracted slice, 3.6 minutes for the three. Every operating point converged by gmin stepping.
+The run is `signoff sim -j 2 crossings/crossings.toml epsilon_code_in_use --corner tt --at vdd=3.0,3.3,3.6`, on the extracted slice, 45 s for the three. Every operating point converged by gmin stepping.
 
-| vdda (V) | Epsilon at 1.3 V (mV) | Epsilon at 1.5 V (mV) | Epsilon at 2.2 V (mV) | Dark change (LSB) |
-|---|---|---|---|---|
-| 3.0 | 12.69 | 10.06 | 4.81 | -0.73 |
-| 3.3 | 16.19 | 13.56 | 7.44 | 0 |
-| 3.6 | 20.56 | 17.94 | 10.06 | +0.91 |
+| vdda (V) | Hold level (V) | Epsilon at 1.3 V (mV) | Epsilon at 1.5 V (mV) | Epsilon at 2.2 V (mV) | Dark change (LSB) |
+|---|---|---|---|---|---|
+| 3.0 | 1.229 | 12.30 | 10.09 | 4.87 | -0.84 |
+| 3.3 | 1.525 | 16.36 | 13.81 | 7.42 | 0 |
+| 3.6 | 1.819 | 20.76 | 17.90 | 10.46 | +0.91 |
 
-Epsilon at the code in use moves by about a quarter for 0.3 V of vdda, so a supply that falls after calibration takes up to 0.73 LSB off the guard of three codes above the largest flagging code. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.78 (3.6 V).
+Epsilon at the code in use moves by about a quarter for 0.3 V of vdda, so a supply that falls after calibration takes up to 0.84 LSB off the guard of three codes above the largest flagging code. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.71 (3.6 V).
 
 ## Epsilon
 
-The epsilon bench sweeps pixel 0 against backgrounds of 1.3, 1.5 and 2.2 V at codes 4, 16 and 31, and gives epsilon_adaptation as the least ratio of epsilon at 1.5 V over 2.2 V. It also prints V_DS of the epsilon transistor and the LSB at 1.3 V. The specification's limit on the ratio is 1.5, and the plan keeps the LSB between 4 and 6 mV. The runs are `signoff sim crossings/crossings.toml epsilon --corner CORNER`, on the extracted slice with the src keeper, two to four at a time.
+The epsilon bench holds pixel 0's copy and unit outputs at the comparator's balance level and takes the switching point where the copy's current equals the unit's, against backgrounds of 1.3, 1.5 and 2.2 V at codes 3, 4, 16 and 31. It gives epsilon_adaptation as the least ratio of epsilon at 1.5 V over 2.2 V, and also prints V_DS of the epsilon transistor and the LSB at 1.3 V. The specification's limit on the ratio is 1.5, and the plan keeps the LSB between 4 and 6 mV. The runs are `signoff sim -j 2 crossings/crossings.toml epsilon --corner slow_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives,shifter_low_high,shifter_high_low`, on the extracted slice, 108 s for the six. Every operating point converged by gmin stepping, with no transient fallback.
 
-| Corner | Ratio, least | Epsilon at code 4, 1.5 V (mV) | LSB at 1.3 V (mV) | V_DS at 1.3 and 2.2 V (V) | Transient fallbacks | Result |
+| Corner | Ratio, least (code) | Epsilon at code 3, 1.5 V (mV) | LSB at 1.3 V (mV) | V_DS at 1.3 and 2.2 V (V) | Hold level (V) | Result |
 |---|---|---|---|---|---|---|
-| slow_cold | 2.323 | 15.37 | 4.53 | 1.579, 1.068 | 4 | pass |
-| fast_hot_low | 2.067 | 11.87 | 3.04 | 1.715, 1.208 | 1 | pass; LSB below the plan |
-| ss_bcs_passives | | | | | | not measured: code 16 at 2.2 V found no operating point, even by the transient fallback, and its sweep stopped at the flip (2.229 V) |
-| ff_wcs_passives | 1.880 | 20.56 | 5.58 | 1.894, 1.373 | 0 | pass |
-| shifter_low_high | 1.755 | 22.36 | 6.14 | 2.151, 1.631 | 2 | pass; LSB above the plan |
-| shifter_high_low | 2.237 | 12.64 | 3.63 | 1.647, 1.137 | 0 | pass; LSB below the plan |
+| slow_cold | 2.165 (3) | 12.52 | 4.52 | 1.579, 1.068 | 1.093 | pass |
+| fast_hot_low | 2.011 (3) | 9.94 | 3.04 | 1.715, 1.208 | 1.341 | pass; LSB below the plan |
+| ss_bcs_passives | 1.907 (3) | 11.83 | 4.18 | 1.897, 1.390 | 1.356 | pass |
+| ff_wcs_passives | 1.811 (3) | 16.12 | 5.57 | 1.894, 1.373 | 1.682 | pass |
+| shifter_low_high | 1.711 (3) | 17.90 | 6.13 | 2.151, 1.631 | 1.819 | pass; LSB above the plan |
+| shifter_high_low | 2.070 (3) | 10.09 | 3.62 | 1.647, 1.137 | 1.229 | pass; LSB below the plan |
 
-The transient fallbacks count the operating points at the flips that ngspice found only from a transient. Those sweeps still gave trips. The LSB follows vdda, because the epsilon transistor's gate is at vdda, so it leaves the plan's 4 to 6 mV at the low and high analog supply with the opposite process. No row of the specification bounds it, and calibration sets the code at the supply in use. The miss at ss_bcs_passives stands in signoff/pending.
+Code 3 gives the least ratio at every crossing. The LSB follows vdda, because the epsilon transistor's gate is at vdda, so it leaves the plan's 4 to 6 mV at the low and high analog supply with the opposite process. No row of the specification bounds it, and calibration sets the code at the supply in use. The flip sweep of the bench before found no operating point for code 16 at 2.2 V at ss_bcs_passives. The held outputs measure that point (25.28 mV), and the note on the epsilon sweeps compares both methods there.

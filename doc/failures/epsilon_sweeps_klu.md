@@ -1,41 +1,63 @@
 # Epsilon sweeps without operating points under KLU
 
-The epsilon bench ramps pixel 0 in a DC sweep from the background upwards and reads the level where obj0 rises. Each of its nine sweeps starts from a fresh operating point. With KLU, after the sink on the bias generator's start-up node (see the note on that node), three of the nine sweeps still failed at tt, and one or two at slow_cold and fast_hot. Two causes remained, one in the slice and one in the bench.
+The epsilon bench measures the filter's switching point with pixel 0's two outputs held apart. The row contains the level shifters, bias, the eight V-to-I converters, average and eps_dac as the channel has them, and pixels 1 to 7 keep their extracted slices on their comparator nodes. Pixel 0's copy output and its unit output each have a voltage source at the comparator's balance level. The switching point is the ramp level where the copy's current equals the unit's, interpolated between sweep points. One source on the joined node would measure the clamp followers instead (Design review of the channel plan, finding 30).
 
-## WTA source without a DC path
+## Cause
 
-The source of the WTA input device (src) connects only to that device's channel and to the gating switch. While the pixel does not pass, the switch is open, and src can carry no current. Its level is then set by the leakage of the off switch and of the junctions, at fA, and the cell's load diode carries the same fA. The seven cells at the background are in that state in every sweep, and the ramped pixel's cell leaves it at the flip.
+The bench used to ramp pixel 0 of the whole channel in 1 mV DC steps and read the level where obj0 rose. The comparator's DC curve folds back at its trip, through the node's 0.13 V move at the flip, so no sweep point could reach the other branch by Newton iteration and every sweep solved a fresh operating point at the flip. After the gating switch got its src keeper, some of those converged only by ngspice's transient fallback, and at ss MOS with bcs passives one did not converge at all.
 
-Plain ngspice runs of the decks that signoff wrote, one sweep each with 1 mV steps, showed it:
+Earlier, two other faults made flip sweeps fail under KLU. src had no DC path while the switch was open (mended by the keeper drawn in the slice), and 50 Newton iterations a point were too few for vcom's step at the flip (itl2 = 500). Neither applies to the held outputs, so the deck no longer sets rshunt, itl1 or itl2. These did not remove the fallback on the flip sweep: noopiter, itl1 100, gminfactor 3, and a shorter fallback transient. A transient ramp avoided the fold but read the trip 3.7 to 8.0 mV late.
 
-| Corner | Sweep | Change | Result | Wall time |
+## Fix
+
+The hold level is read on node1 from an operating point at code 0 with a uniform 1.5 V row, before the sweeps. At code 0 a uniform row leaves almost no net current on a comparator node, so pixels 1 to 7 sit at their comparators' balance. We compared it with node0 at the last 1 mV point before each flip of codes 4 and 31 at 1.3, 1.5 and 2.2 V, on the flip decks that signoff wrote:
+
+| Corner | node0 before the flip (V) | Hold level (V) |
+|---|---|---|
+| tt | 1.5251 to 1.5260 | 1.5249 |
+| slow_cold | 1.0929 to 1.0933 | 1.0928 |
+| fast_hot | 1.9328 to 1.9351 | 1.9303 |
+
+At tt a hold level 100 mV higher or lower moved the twelve switching points by 0.05 to 0.13 mV, so the 5 mV between the two levels is negligible. A 10 mV ramp step gave the same switching points as a 0.25 mV step within 0.01 mV.
+
+Each code runs as one nested DC sweep, with the ramp above the background inside and the background stepped from 1.3 to 2.2 V in 0.1 V outside. A run then solves five fresh operating points, one at code 0 and one for each code. With a separate sweep for each background, the fresh operating point at code 4 and 2.2 V failed at shifter_low_high (vdda 3.6 V, vddd 1.08 V), through dynamic gmin, true gmin and source stepping and the transient fallback. A 1 TOhm resistor from ground to any one of vcom, src, bank or even vin0 let it converge, so no node lacks a DC path there and rshunt would only have changed the numerics. The deck checks that the copy's surplus rises from below zero to above it in every background block, since meas counts rising zeros over the whole nested sweep.
+
+The bench also measures code 3, the code that calibration leaves when no trial flags (Design review of the channel plan, finding 23).
+
+## Comparison with the flip sweep
+
+Epsilon in mV, flip sweep first and held outputs second, from the runs below. The flip sweep's 1 mV steps put its trip anywhere within about 0.5 mV of the true switching point, or about 0.44 mV of epsilon. The two methods differ by at most 0.45 mV over the 35 points that both measured.
+
+| Corner | Code | 1.3 V | 1.5 V | 2.2 V |
 |---|---|---|---|---|
-| slow_cold | code 4 at 1.5 V | none | stops at the flip, 1.518 V, after every fallback fails | 185 s |
-| slow_cold | code 4 at 1.5 V | 1 GOhm from src to vss in the slice | runs through, trip 1.5176 V | 16 s |
-| tt | code 4 at 1.3 V | 1 GOhm from src to vss in the slice | no operating point at the start | 185 s |
-| tt | code 4 at 1.3 V | 1 GOhm on src and on the load diode | runs through | 8 s |
-| tt | code 4 at 1.3 V | 1 TOhm on every node (rshunt) | runs through | 7 s |
+| tt | 4 | 20.56, 20.72 | 17.06, 17.38 | 9.19, 8.92 |
+| tt | 16 | 78.31, 78.11 | 64.31, 64.67 | 29.31, 29.15 |
+| tt | 31 | 149.19, 149.56 | 123.81, 123.83 | 54.69, 54.67 |
+| slow_cold | 4 | 19.74, 19.42 | 15.37, 15.54 | 6.61, 6.71 |
+| slow_cold | 16 | 73.12, 73.10 | 57.37, 57.57 | 20.61, 20.17 |
+| slow_cold | 31 | 140.49, 140.21 | 110.74, 110.46 | 37.24, 37.32 |
+| fast_hot | 4 | 24.03, 23.68 | 20.53, 20.23 | 11.78, 11.51 |
+| fast_hot | 16 | 83.53, 83.34 | 71.28, 71.00 | 37.15, 37.33 |
+| fast_hot | 31 | 157.02, 157.43 | 134.28, 134.30 | 69.53, 69.75 |
+| ss_bcs_passives | 4 | 17.94, 17.86 | 15.31, 14.94 | 7.44, 7.52 |
+| ss_bcs_passives | 16 | 67.81, 67.60 | 55.56, 55.93 | no operating point, 25.28 |
+| ss_bcs_passives | 31 | 129.94, 129.58 | 107.19, 107.27 | 47.69, 47.68 |
 
-The gating switch now parks src while it is open, and the park device and its sink are drawn in the slice. Without rshunt, though, `signoff sim signoff/bronze_spot.toml epsilon --corner slow_cold` on the slice with that keeper still failed dynamic gmin, true gmin and source stepping, and the transient fallback, at a sweep start. The node that needs the shunt there has not been found, so the epsilon decks keep `rshunt=1e12`. That is about 1.5 pA on a comparator node, against 50 nA for one code of epsilon current a pixel.
-
-## Too few Newton iterations at the flip
-
-At the flip, obj0 closes the gating switch, and vcom moves from ground to 1.32 V (tt, 2.2 V background) as the ramped pixel's cell takes the whole tail current. The default of 50 Newton iterations a sweep point (itl2) was not enough for that step. With rshunt alone, the tt run (`signoff sim signoff/bronze_spot.toml epsilon --corner tt`, 6.8 minutes) lost code 4 and code 16 at 2.2 V, and slow_cold (5.8 minutes) lost code 4 at 2.2 V, each at the flip. With the gating switches held open, or held closed, for the whole sweep, code 4 at tt passed the flip in a sweep from 2.205 V, so the comparator alone was not at fault. With itl2 = 500 both tt sweeps ran through, with trips of 2.2105 V and 2.2335 V (51 s and 26 s). The decks now also set itl1 = 500 for the operating point.
+Flip sweeps in 0.1 mV steps on the same decks put the trip within 0.05 mV of the held outputs' switching point: 2.22306 V against 2.22305 V (slow_cold, code 16, 2.2 V), 2.20666 V against 2.20661 V (slow_cold, code 3, 2.2 V), 1.51865 V against 1.51860 V and 2.21084 V against 2.21087 V (fast_hot, code 3, 1.5 and 2.2 V). The fold of code 4 at 2.2 V at slow_cold, found at 2.20766 V in 0.1 mV steps, compares with 2.20767 V.
 
 ## Runs
 
-With both settings and the final start-up sink, `signoff sim signoff/bronze_spot.toml epsilon --corner CORNER` measured all nine trips at every corner, in 1 mV steps. Every operating point converged by dynamic gmin stepping, with no transient fallback. The figures come from the extracted slice, with the other blocks on the schematic.
+The flip sweeps are `signoff sim signoff/bronze_spot.toml epsilon --corner slow_cold,tt,fast_hot -j 2` and `signoff sim crossings/crossings.toml epsilon --corner ss_bcs_passives -j 1` on the bench before this change. The held outputs are `signoff sim signoff/bronze_spot.toml epsilon --corner tt,slow_cold,fast_hot -j 2` and the crossing run in the crossings record. All are on the extracted slice, with four to six ngspice runs sharing the 8 cores. Times run from the deck's writing to the post script's record.
 
-| Corner | ratio (code 4) | ratio, codes 16 and 31 | lsb_mv_1p3 | vds_1p3 (V) | vds_1p5 (V) | vds_2p2 (V) | Wall time |
-|---|---|---|---|---|---|---|---|
-| tt | 1.857 | 2.194, 2.264 | 4.813 | 1.898 | 1.787 | 1.383 | 3.5 min |
-| slow_cold | 2.323 | 2.783, 2.974 | 4.532 | 1.579 | 1.470 | 1.068 | 6.4 min |
-| fast_hot | 1.743 | 1.919, 1.931 | 5.065 | 2.218 | 2.107 | 1.700 | 3.7 min |
+| Corner | Ratio, least (code) | Ratio at code 4 | lsb_mv_1p3 | vds_1p3, vds_1p5, vds_2p2 (V) | Transient fallbacks | Wall time |
+|---|---|---|---|---|---|---|
+| tt, flip sweep | 1.857 (4) | 1.857 | 4.813 | 1.898, 1.787, 1.383 | 0 | 511 s |
+| tt, held | 1.861 (3) | 1.949 | 4.825 | 1.898, 1.787, 1.383 | 0 | 33 s |
+| slow_cold, flip sweep | 2.323 (4) | 2.323 | 4.532 | 1.579, 1.470, 1.068 | 4 | 1,144 s |
+| slow_cold, held | 2.165 (3) | 2.316 | 4.523 | 1.579, 1.470, 1.068 | 0 | 34 s |
+| fast_hot, flip sweep | 1.743 (4) | 1.743 | 5.065 | 2.218, 2.107, 1.700 | 1 | 708 s |
+| fast_hot, held | 1.711 (3) | 1.758 | 5.078 | 2.218, 2.107, 1.700 | 0 | 30 s |
+| ss_bcs_passives, flip sweep | not measured | | | 1.897, 1.789, 1.390 | 2, one failed | 988 s |
+| ss_bcs_passives, held | 1.907 (3) | 1.985 | 4.180 | 1.897, 1.789, 1.390 | 0 | 30 s |
 
-## After the src keeper
-
-In the whole .ci/run with the keeper drawn, four of the nine sweeps at slow_cold (code 4, 16 and 31 at 2.2 V, code 31 at 1.5 V) and one at fast_hot (code 4 at 1.3 V) took an operating point from ngspice's transient fallback. Before the keeper every one converged by gmin stepping. The ratios and LSBs are unchanged (1.857, 2.323 and 1.743 at tt, slow_cold and fast_hot), but the slow_cold run took 1,296 s against 438 s at most before. At the crossing of ss MOS with bcs passives the fallback also failed for code 16 at 2.2 V, so that crossing has no figure. On the slow_cold deck that signoff wrote, cut to code 4 at 2.2 V, the fallback cost 162 s, and with the keeper's two devices and their capacitors taken out of the extracted netlist the same sweep converged by gmin stepping (34 s), with the same trip of 2.20756 V.
-
-The fallback comes at the flip, not at the sweep's start. Every sweep's log shows two operating points, the start and one more at the flip, and only the second falls back. On the cut deck swept from 2.2070 V to 2.2085 V in 0.1 mV steps, the first stage's output (amp) fell 1.7974, 1.7749 and then 0.6542 V, while the comparator node moved from 1.0935 V to 1.1016 V and went on rising to 1.226 V. The slope of amp grows without bound at 2.2076 V, so the comparator's DC curve folds back there, and the step to the other branch cannot be taken by Newton iteration from the last point, even with 500 iterations. ngspice then solves a fresh operating point, and at 2.2 V after the keeper its gmin and source stepping end on the branch that no longer exists there. The fold is the comparator's own small hysteresis, through the node's 0.13 V move at the flip.
-
-These did not remove or cheapen the fallback on the cut deck: noopiter, itl1 100, gminfactor 3, and the fallback's own transient shortened to 2 us or 1 us (later points then failed again) or run with a 500 ns or 1 us step (the same time). A transient ramp of the pixel in place of the DC sweep avoided the fold, in 45 to 60 s, but read the trip 3.7, 5.4 and 8.0 mV late at 5, 10 and 20 mV/us against the fold at 2.20766 V, which is as large as an LSB. The bench therefore keeps the DC sweep and its fallbacks.
+Code 3 gives the least ratio at every corner, and fast_hot sets the row at 1.711 against the limit of 1.5. The ratios at code 4 move by up to 0.09, which is the flip sweep's quantization of the small epsilon at 2.2 V (9.19 against 8.92 mV at tt). The design review's 1.764 for code 3 at fast_hot came from the same 1 mV steps, and the 0.1 mV flip sweeps above confirm 1.711.
