@@ -1,16 +1,10 @@
 Bronze-Spot winner-take-all resolution
 
 * SOLVER
-* Sparse, not KLU: each of the 72 sweeps solves a fresh operating point, and with KLU most
-* of them ended in ngspice's transient fallback, a run took about 13 minutes and some
-* mismatch samples lost their figures (see the note on the WTA operating points).
-* Sparse finds every one by gmin stepping, and the run takes about 3 minutes.
-* rshunt puts 1 TOhm from every node to ground (pA against the uA of the cells), as in the
-* epsilon bench. Without it, KLU lost sweep points at slow_cold with mismatch, even with
-* the gating switch's keeper on src.
-* Every sweep's first point fails the direct Newton solve and converges by gmin stepping,
-* so noopiter skips the direct solve. That saves about 18 % of the iterations of a run,
-* with the same lead needed in every slow_cold sample.
+* Sparse, not KLU: with KLU most operating points ended in ngspice's transient fallback,
+* and at slow_cold with mismatch some sweep points were lost (see the note on the WTA
+* operating points). rshunt puts 1 TOhm from every node to ground, pA against the uA of the
+* cells. The first operating point always fails the direct Newton solve, so noopiter skips it.
 .option sparse rshunt=1e12 noopiter
 
 * SUPPLIES AND BIAS
@@ -22,47 +16,69 @@ Vpdb pdb 0 {vdd}
 Vforce force 0 {vdd}
 Xbias vdda 0 pd pdb vbn vcn vcp bias
 
+* CASES
+* One nested DC sweep runs all 72 cases, so that each case starts from the solution of the
+* one before. A separate dc per case would start from zero and need gmin stepping every time.
+* vcase steps through 8, 3 and 2 enabled cells, position 0 to 7 within each, and the level,
+* which runs up at even positions and down at odd ones. The 16 changes of enabled cells flip
+* comparators past their fold, and fall back to gmin stepping.
+Vcase case 0 0
+Bgroup group 0 V = floor(v(case) / 24 + 1 / 48)
+Bcount count 0 V = v(group) < 0.5 ? 8 : (v(group) < 1.5 ? 3 : 2)
+Bwithin within 0 V = v(case) - 24 * v(group)
+Bposition position 0 V = floor(v(within) / 3 + 1 / 6)
+Bstep step 0 V = v(within) - 3 * v(position)
+Bparity parity 0 V = v(position) - 2 * floor(v(position) / 2 + 1 / 4)
+Blevel level 0 V = v(parity) < 0.5 ? v(step) : 2 - v(step)
+
 * PIXEL LEVELS
-* Each pixel reaches the winner line or the runner-up line through 10 kOhm, and its other
-* path is 1 TOhm, so the control loop moves the winner by altering resistors.
-Vlevel top 0 1.85
-Vlead top runner dc 0 pulse(0 60m 100n 20n 20n 1 2)
-Rwin0 top in0 10k
-Rrun0 runner in0 1T
-Rwin1 top in1 1T
-Rrun1 runner in1 10k
-Rwin2 top in2 1T
-Rrun2 runner in2 10k
-Rwin3 top in3 1T
-Rrun3 runner in3 10k
-Rwin4 top in4 1T
-Rrun4 runner in4 10k
-Rwin5 top in5 1T
-Rrun5 runner in5 10k
-Rwin6 top in6 1T
-Rrun6 runner in6 10k
-Rwin7 top in7 1T
-Rrun7 runner in7 10k
+* vphase 0 to 40 sets the runner-up lead in 2 mV steps, up to 80 mV, or down from it in the
+* middle level of a position. Within a position a case then starts with the lead and the
+* leading cell of the one before, and only its level changes, since a single step from
+* 80 mV back to a tie failed the Newton solve at slow_cold. Point 41 repeats point 40 with
+* no slope, as Newton's first step after a case change extrapolates the lead along its
+* slope in vphase.
+Vphase phase 0 0
+Btop top 0 V = v(level) < 0.5 ? 1.36 : (v(level) < 1.5 ? 1.85 : 2.4)
+Vlead top lead dc 0 pulse(0 60m 100n 20n 20n 1 2)
+Bsweep lead runner V = abs(v(step) - 1) < 0.5 ? 2m * max(40 - v(phase), 0) : 2m * min(v(phase), 40)
+Bpixel0 pixel0 0 V = v(position) < 0.5 ? v(top) : v(runner)
+Rpixel0 pixel0 in0 10k
+Bpixel1 pixel1 0 V = abs(v(position) - 1) < 0.5 ? v(top) : v(runner)
+Rpixel1 pixel1 in1 10k
+Bpixel2 pixel2 0 V = abs(v(position) - 2) < 0.5 ? v(top) : v(runner)
+Rpixel2 pixel2 in2 10k
+Bpixel3 pixel3 0 V = abs(v(position) - 3) < 0.5 ? v(top) : v(runner)
+Rpixel3 pixel3 in3 10k
+Bpixel4 pixel4 0 V = abs(v(position) - 4) < 0.5 ? v(top) : v(runner)
+Rpixel4 pixel4 in4 10k
+Bpixel5 pixel5 0 V = abs(v(position) - 5) < 0.5 ? v(top) : v(runner)
+Rpixel5 pixel5 in5 10k
+Bpixel6 pixel6 0 V = abs(v(position) - 6) < 0.5 ? v(top) : v(runner)
+Rpixel6 pixel6 in6 10k
+Bpixel7 pixel7 0 V = abs(v(position) - 7) < 0.5 ? v(top) : v(runner)
+Rpixel7 pixel7 in7 10k
 
 * COMPARATOR NODES
-* A node tied to vdda through 1 MOhm makes its comparator report an object, and a node
-* tied to ground keeps its gating switch open.
-Ron0 node0 force 1Meg
-Roff0 node0 0 1T
-Ron1 node1 force 1Meg
-Roff1 node1 0 1T
-Ron2 node2 force 1Meg
-Roff2 node2 0 1T
-Ron3 node3 force 1Meg
-Roff3 node3 0 1T
-Ron4 node4 force 1Meg
-Roff4 node4 0 1T
-Ron5 node5 force 1Meg
-Roff5 node5 0 1T
-Ron6 node6 force 1Meg
-Roff6 node6 0 1T
-Ron7 node7 force 1Meg
-Roff7 node7 0 1T
+* Cells position to position + count - 1 (mod 8) are enabled. A node pulled to vdda through
+* 1 MOhm makes its comparator report an object, and a node pulled to ground keeps its
+* gating switch open.
+Benable0 enable0 0 V = (v(position) > 0.5 ? 8 : 0) - v(position) < v(count) - 0.5 ? v(force) : 0
+Rnode0 enable0 node0 1Meg
+Benable1 enable1 0 V = 1 - v(position) + (v(position) > 1.5 ? 8 : 0) < v(count) - 0.5 ? v(force) : 0
+Rnode1 enable1 node1 1Meg
+Benable2 enable2 0 V = 2 - v(position) + (v(position) > 2.5 ? 8 : 0) < v(count) - 0.5 ? v(force) : 0
+Rnode2 enable2 node2 1Meg
+Benable3 enable3 0 V = 3 - v(position) + (v(position) > 3.5 ? 8 : 0) < v(count) - 0.5 ? v(force) : 0
+Rnode3 enable3 node3 1Meg
+Benable4 enable4 0 V = 4 - v(position) + (v(position) > 4.5 ? 8 : 0) < v(count) - 0.5 ? v(force) : 0
+Rnode4 enable4 node4 1Meg
+Benable5 enable5 0 V = 5 - v(position) + (v(position) > 5.5 ? 8 : 0) < v(count) - 0.5 ? v(force) : 0
+Rnode5 enable5 node5 1Meg
+Benable6 enable6 0 V = 6 - v(position) + (v(position) > 6.5 ? 8 : 0) < v(count) - 0.5 ? v(force) : 0
+Rnode6 enable6 node6 1Meg
+Benable7 enable7 0 V = 7 - v(position) + (v(position) > 7.5 ? 8 : 0) < v(count) - 0.5 ? v(force) : 0
+Rnode7 enable7 node7 1Meg
 
 * SLICES
 Xslice0 in0 node0 vcom obj0 win0 share0 vbn pd vdda 0 slice
@@ -145,60 +161,74 @@ XCshare6 share6 0 cparasitic c=10f
 XCshare7 share7 0 cparasitic c=10f
 
 .control
-* Each sweep is written to its own file, wta_LEVEL_COUNT_POSITION.dat, for the post script.
 * Nets only: the extracted slice renumbers its devices, so device currents come from a
 * recorded run with --schematic where a review needs them.
 save top runner vcom vddd out0 out1 out2 out3 out4 out5 out6 out7 i(vdda)
 set wr_vecnames
 set wr_singlescale
 
-foreach level 1.36 1.85 2.4
-  alter vlevel dc = $level
-  foreach count 8 3 2
-    foreach position 0 1 2 3 4 5 6 7
+* RUNNER-UP SWEEPS
+* 2 mV steps: the lead needed is read one step above the last wrong point, and its limits
+* (60 mV, 40 mV stretch) are far coarser.
+dc vphase 0 41 1 vcase 0 71 1
 
-      * CELLS AND WINNER
-      * Cells position to position + count - 1 (mod 8) are enabled, and the first one leads.
-      foreach k 0 1 2 3 4 5 6 7
-        let offset = ($k - $position + 8) % 8
-        if offset < $count
-          alter ron$k = 1Meg
-          alter roff$k = 1T
-        else
-          alter ron$k = 1T
-          alter roff$k = 1Meg
-        end
-        if offset eq 0
-          alter rwin$k = 10k
-          alter rrun$k = 1T
-        else
-          alter rwin$k = 1T
-          alter rrun$k = 10k
-        end
+* ONE FILE A CASE
+* The 41 points of each case go to wta_LEVEL_COUNT_POSITION.dat with the lead rising, in
+* vcase's order.
+set sweeps = $curplot
+let first = 0
+foreach count 8 3 2
+  foreach position 0 1 2 3 4 5 6 7
+    setplot $sweeps
+    let odd = $position % 2
+    if odd eq 0
+      set levels = ( 1.36 1.85 2.4 )
+    else
+      set levels = ( 2.4 1.85 1.36 )
+    end
+    let step = 0
+    foreach level $levels
+      setplot $sweeps
+      let last = first + 40
+      if step eq 1
+        set from = "$&last"
+        set to = "$&first"
+      else
+        set from = "$&first"
+        set to = "$&last"
       end
-
-      * RUNNER-UP SWEEP
-      * 2 mV steps: the lead needed is read one step above the last wrong point, and its
-      * limits (60 mV, 40 mV stretch) are far coarser, while 72 sweeps a run dominate its time.
-      dc vlead 0 80m 2m
-      wrdata wta_{$level}_{$count}_{$position}.dat v(top) v(runner) v(vddd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vcom)
-      destroy all
-
-      * TRANSIENT CHECK
-      * One case steps the runner-ups 60 mV down with a 20 ns edge, starting from a tie.
-      if $level eq 1.85
-        if $count eq 8
-          if $position eq 3
-            tran 1n 500n
-            let supply = -i(vdda)
-            wrdata wta_transient.dat v(runner) v(vddd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) supply
-            destroy all
-          end
-        end
-      end
+      let first = first + 42
+      let step = step + 1
+      setplot new
+      let top = {$sweeps}.top[$from,$to]
+      let runner = {$sweeps}.runner[$from,$to]
+      let vddd = {$sweeps}.vddd[$from,$to]
+      let vcom = {$sweeps}.vcom[$from,$to]
+      let out0 = {$sweeps}.out0[$from,$to]
+      let out1 = {$sweeps}.out1[$from,$to]
+      let out2 = {$sweeps}.out2[$from,$to]
+      let out3 = {$sweeps}.out3[$from,$to]
+      let out4 = {$sweeps}.out4[$from,$to]
+      let out5 = {$sweeps}.out5[$from,$to]
+      let out6 = {$sweeps}.out6[$from,$to]
+      let out7 = {$sweeps}.out7[$from,$to]
+      let lead = top - runner
+      setscale lead
+      wrdata wta_{$level}_{$count}_{$position}.dat top runner vddd out0 out1 out2 out3 out4 out5 out6 out7 vcom
+      destroy $curplot
     end
   end
 end
+destroy all
+
+* TRANSIENT CHECK
+* Case 10 is 1.85 V with eight cells enabled and cell 3 leading, at a tie for vphase 40.
+* The runner-ups step 60 mV down with a 20 ns edge.
+alter vcase dc = 10
+alter vphase dc = 40
+tran 1n 500n
+let supply = -i(vdda)
+wrdata wta_transient.dat v(runner) v(vddd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) supply
 .endc
 
 .end

@@ -1,8 +1,10 @@
+import tempfile
 import unittest
+from pathlib import Path
 
 import numpy as np
 
-from bronze_spot.figures.wta import lead_needed, worst
+from bronze_spot.figures.wta import cases, lead_needed, worst
 from bronze_spot.measure import MeasureError
 
 STEP = 0.5e-3
@@ -22,6 +24,13 @@ def sweep(position, threshold, glitch=None, vddd=1.2):
             table[f"out{k}"] = np.where(right, 0.0, vddd)
     table["vcom"] = np.zeros_like(lead)
     return table
+
+
+def write_sweep(path, table):
+    names = ["lead"] + list(table)
+    lead = table["top"] - table["runner"]
+    rows = [" ".join(f"{value:.10e}" for value in [lead[i]] + [table[name][i] for name in table]) for i in range(len(lead))]
+    Path(path).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
 
 
 def all_cases(threshold=30e-3, special=None):
@@ -47,6 +56,11 @@ class Lead(unittest.TestCase):
     def test_glitch_inside_right_stretch_counts(self):
         self.assertAlmostEqual(lead_needed(sweep(2, 20e-3, glitch=50e-3), 2)[0], 50.5e-3, delta=1e-6)
 
+    def test_sweep_not_from_tie_fails(self):
+        table = {name: wave[20:] for name, wave in sweep(3, 35e-3).items()}
+        with self.assertRaises(MeasureError):
+            lead_needed(table, 3)
+
     def test_never_right_fails(self):
         with self.assertRaises(MeasureError):
             lead_needed(sweep(1, 90e-3), 1)
@@ -65,6 +79,19 @@ class Lead(unittest.TestCase):
         del found[(1.85, 3, 5)]
         with self.assertRaises(MeasureError):
             worst(found)
+
+    def test_case_file_read_at_its_level(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_sweep(Path(folder) / "wta_1.85_3_2.dat", sweep(2, 35e-3))
+            found = cases(folder)
+            self.assertEqual(list(found), [(1.85, 3, 2)])
+            self.assertAlmostEqual(lead_needed(found[(1.85, 3, 2)], 2)[0], 35e-3, delta=1e-6)
+
+    def test_case_file_at_other_level_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_sweep(Path(folder) / "wta_1.36_3_2.dat", sweep(2, 35e-3))
+            with self.assertRaises(MeasureError):
+                cases(folder)
 
     def test_missing_output_fails(self):
         table = sweep(3, 35e-3)

@@ -25,6 +25,8 @@ def wrong_points(table, position):
 def lead_needed(table, position):
     """One sweep step above the highest wrong lead, so a wrong point inside a right stretch counts."""
     lead = column(table, "top") - column(table, "runner")
+    if abs(lead[0]) > 1e-6:
+        raise MeasureError(f"the sweep starts at a lead of {lead[0] * 1000:.3f} mV, not at a tie")
     if np.any(np.diff(lead) <= 0):
         raise MeasureError("the lead does not rise along the sweep")
     wrong = wrong_points(table, position)
@@ -43,7 +45,12 @@ def cases(folder):
         match = CASE.search(path.name)
         if not match:
             raise MeasureError(f"{path.name}: not a sweep file")
-        found[(float(match[1]), int(match[2]), int(match[3]))] = read_table(path)
+        level = float(match[1])
+        table = read_table(path)
+        top = column(table, "top")
+        if np.any(np.abs(top - level) > 1e-6):
+            raise MeasureError(f"{path.name}: winner line at {top[0]:.4g} V, not at the case's level")
+        found[(level, int(match[2]), int(match[3]))] = table
     if not found:
         raise MeasureError(f"{folder}: no sweep files")
     return found
