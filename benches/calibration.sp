@@ -21,6 +21,9 @@ Vp6 p6 0 pwl(0 1.3 17.25u 1.3 17.27u 1.5 21.75u 1.5 21.77u 1.65 22.5u 1.65 22.52
 Vp7 p7 0 pwl(0 1.3 17.25u 1.3 17.27u 1.5 22.5u 1.5 22.52u 1.65 23.25u 1.65 23.27u 2.2 28.5u 2.2 28.52u 2.35)
 
 .control
+* XSPICE devices hold trtol at 1 whatever .option says, and only xtrtol changes it. The
+* bench keeps 1, since 3 stopped mismatch samples on 'timestep too small', even in the
+* rows alone (see the failure note on the long benches' stop).
 save pd passed0 passed1 passed2 passed3 passed4 passed5 passed6 passed7
 + no_object cal_done cal_fail code0 code1 code2 code3 code4 p0 p1 p2 p3 p4 p5 p6 p7
 tran 50n 29.25u uic

@@ -52,3 +52,24 @@ With both, every run we made went through: calibration at tt with its five sampl
 ### A clock without analog edges
 
 With the logic bridged at its ports, we tried the bench clock as an XSPICE oscillator (d_osc at 2 MHz) on the logic's digital clock net, so that its edges would set no breakpoints in the analog solution. On the calibration deck at tt the run stopped on 'timestep too small' at 2.00074 us, at the first search step, where the comparators flip. Each analog clock edge starts the comparators' flips from a short time step, and without it the flip began inside a long step. The benches keep the clock as a voltage source through 1 kOhm.
+
+### Truncation-error tolerance
+
+With an XSPICE device in the deck, ngspice sets trtol to 1 whatever .option says (the log line "Reducing trtol to 1 for xspice 'A' devices"), and only the control variable xtrtol sets another value. Every long bench has therefore run at trtol 1. We looked for a looser tolerance of the calibration bench, since it costs more than any other bench.
+
+Its time points go mostly to the object rows. On the deck that signoff wrote at tt, with the plain model sections in place of the mismatch ones, 3,552 of the 12,714 accepted points fall before 17.25 us (466 in the supply ramp, 539 from the release of pd to 1 us, 160 to 230 in the half microsecond after each search step and about 20 at each idle clock edge), and 9,162 in the 16 object rows. A row costs about 570, in bursts of 50 to 240 points at the edges of obj, win and share out of their level shifters and of the passed outputs. The 15 mismatch samples take 15,100 to 16,800 points and 66,000 to 77,000 Newton iterations, with 5,600 to 7,000 of the points before the rows. Without the 5 fF loads on the logic outputs, which sit on ideal dac_bridge sources, a run to 19.5 us took 2 % fewer Newton iterations.
+
+Every looser setting that we ran on more than one sample stopped at least one of them on 'timestep too small'. The runs used plain ngspice on copies of the decks that `signoff sim signoff/bronze_spot.toml calibration --corner tt,slow_cold,fast_hot -j 1` wrote (extracted slice), with the bench's other settings (gear unless stated, reltol 1e-3, chgtol 1e-15, cshunt 1 fF, KLU). A change of xtrtol during the run stops the transient with `stop when`, sets the variable and resumes it.
+
+| Setting | Runs | Result |
+|---|---|---|
+| xtrtol 7 | tt without mismatch | stops at 0.63 us, just after pd falls |
+| xtrtol 3 | tt sample 1, slow_cold sample 1 | tt stops at 0.90 us, slow_cold runs through |
+| xtrtol 2 to 1.5 us, then 3 | tt sample 1, slow_cold samples 1 to 4, fast_hot sample 1 | slow_cold samples 1, 2 and 4 stop at 10.60, 10.93 and 13.84 us, in the search |
+| xtrtol 1 to 17.2 us, then 3 for the rows | slow_cold samples 1 to 5 | sample 3 stops at 26.59 us, in a row at 2.2 V; the others keep every figure with 16 % fewer Newton iterations |
+| xtrtol 1 to 17.2 us, then 2 for the rows | slow_cold sample 3 | runs through with 11 % fewer Newton iterations |
+| xtrtol 2 | tt sample 1 | runs through with 16 % fewer Newton iterations |
+| trapezoidal integration | tt sample 1 | stops at 11.16 us |
+| trapezoidal integration, xtrtol 2 | tt sample 1 | stops at 10.70 us |
+
+Samples 1 and 4 at slow_cold stopped at the same times as with the default chgtol above, so the search at slow_cold has little margin whatever the setting. The bench keeps trtol 1. Where a looser setting ran through, every figure was the same, the code and cal_done edges moved by 0.3 ns at most and the passed edges by up to 3 ns.
