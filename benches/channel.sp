@@ -22,7 +22,7 @@ Vp7 p7 0 pwl(0 1.3 20u 1.3 20.02u 1.45 21.5u 1.45 21.52u 2.10 23u 2.10 23.02u 1.
 save winner0 winner1 winner2 winner3 winner4 winner5 winner6 winner7
 + passed0 passed1 passed2 passed3 passed4 passed5 passed6 passed7
 + no_object cal_done cal_fail code0 code1 code2 code3 code4
-+ xchannel.node6 xchannel.xvtoi6.mid2 xchannel.xaverage.m6
++ xchannel.node6 xchannel.xrow.xvtoi6.mid2 xchannel.xrow.xaverage.m6
 tran 50n 29u uic
 linearize
 set wr_vecnames
@@ -30,6 +30,6 @@ set wr_singlescale
 wrdata channel.dat winner0 winner1 winner2 winner3 winner4 winner5 winner6 winner7
 + passed0 passed1 passed2 passed3 passed4 passed5 passed6 passed7
 + no_object cal_done cal_fail code0 code1 code2 code3 code4
-+ xchannel.node6 xchannel.xvtoi6.mid2 xchannel.xaverage.m6
++ xchannel.node6 xchannel.xrow.xvtoi6.mid2 xchannel.xrow.xaverage.m6
 .endc
 .end

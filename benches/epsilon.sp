@@ -95,7 +95,7 @@ while icode < 4
       let trip = level + offset
     end
     let first = block*ramp_points
-    let vds = v(epsb)[first] - v(rep)[first]
+    let vds = v(xrow.epsb)[first] - v(xrow.rep)[first]
     let stop = level + span
     echo "record code $&code background $&level trip $&trip sweep_end $&stop vds $&vds"
     let ilevel = ilevel + 1

@@ -70,7 +70,7 @@ while ilevel < 3
     let trip = level + offset
   end
   let first = block*ramp_points
-  let vds = v(epsb)[first] - v(rep)[first]
+  let vds = v(xrow.epsb)[first] - v(xrow.rep)[first]
   let stop = level + span
   echo "record code 3 background $&level trip $&trip sweep_end $&stop vds $&vds"
   let ilevel = ilevel + 1
@@ -124,7 +124,7 @@ while icode < 2
   if offset >= 0
     let trip = 1.3 + offset
   end
-  let vds = v(epsb)[0] - v(rep)[0]
+  let vds = v(xrow.epsb)[0] - v(xrow.rep)[0]
   let stop = 1.3 + span
   let supply = v(vdda)[0]
   echo "vdda_reference$&icode = $&supply"

@@ -1,3 +1,5 @@
+.include circuits/channel.sp
+
 * SUPPLIES
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -28,31 +30,11 @@ Xdrv2 code2 csrc2 vddd 0 sg13g2_buf_1
 Xdrv3 code3 csrc3 vddd 0 sg13g2_buf_1
 Xdrv4 code4 csrc4 vddd 0 sg13g2_buf_1
 
-* CONTROL UP TO 3.3 V
-* The blocks below repeat circuits/channel.sp without slice 0, so a change there must be made here too.
-Xup_pd pd pdh pdbh vddd vdda 0 level_up
-Xup_code0 code0 ch0 chb0 vddd vdda 0 level_up
-Xup_code1 code1 ch1 chb1 vddd vdda 0 level_up
-Xup_code2 code2 ch2 chb2 vddd vdda 0 level_up
-Xup_code3 code3 ch3 chb3 vddd vdda 0 level_up
-Xup_code4 code4 ch4 chb4 vddd vdda 0 level_up
-
-* BIAS
-Xbias vdda 0 pdh pdbh vbn vcn vcp bias
-
-* V-TO-I CONVERTERS
-Xvtoi0 vin0 bank copy0 rep vcp pdbh vdda 0 vtoi
-Xvtoi1 vin1 bank node1 rep vcp pdbh vdda 0 vtoi
-Xvtoi2 vin2 bank node2 rep vcp pdbh vdda 0 vtoi
-Xvtoi3 vin3 bank node3 rep vcp pdbh vdda 0 vtoi
-Xvtoi4 vin4 bank node4 rep vcp pdbh vdda 0 vtoi
-Xvtoi5 vin5 bank node5 rep vcp pdbh vdda 0 vtoi
-Xvtoi6 vin6 bank node6 rep vcp pdbh vdda 0 vtoi
-Xvtoi7 vin7 bank node7 rep vcp pdbh vdda 0 vtoi
-
-* AVERAGE AND EPSILON
-Xaverage unit0 node1 node2 node3 node4 node5 node6 node7 bank rep epsb vcn pdh pdbh vdda 0 average
-Xdac ch0 ch1 ch2 ch3 ch4 epsb bank pdbh vdda 0 eps_dac
+* FILTER ROW
+* Pixel 0's copy and unit outputs stay apart, each held by its own source below.
+Xrow vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 pd code0 code1 code2 code3 code4
++ copy0 node1 node2 node3 node4 node5 node6 node7 unit0 node1 node2 node3 node4 node5 node6 node7
++ vbn pdh vdda vddd 0 filter_row
 
 * HELD OUTPUTS OF PIXEL 0
 * The copy and the unit each get a source, because one source on the joined node would
@@ -71,14 +53,6 @@ Xslice6 vin6 node6 vcom objh6 winh6 shareh6 vbn pdh vdda 0 slice
 Xslice7 vin7 node7 vcom objh7 winh7 shareh7 vbn pdh vdda 0 slice
 
 * WIRE LOADS
-XCvin0 vin0 0 cparasitic c=20f
-XCvin1 vin1 0 cparasitic c=20f
-XCvin2 vin2 0 cparasitic c=20f
-XCvin3 vin3 0 cparasitic c=20f
-XCvin4 vin4 0 cparasitic c=20f
-XCvin5 vin5 0 cparasitic c=20f
-XCvin6 vin6 0 cparasitic c=20f
-XCvin7 vin7 0 cparasitic c=20f
 XCnode1 node1 0 cparasitic c=8f
 XCnode2 node2 0 cparasitic c=8f
 XCnode3 node3 0 cparasitic c=8f
@@ -86,16 +60,3 @@ XCnode4 node4 0 cparasitic c=8f
 XCnode5 node5 0 cparasitic c=8f
 XCnode6 node6 0 cparasitic c=8f
 XCnode7 node7 0 cparasitic c=8f
-XCbank bank 0 cparasitic c=40f
-XCrep rep 0 cparasitic c=30f
-XCepsb epsb 0 cparasitic c=20f
-XCvbn vbn 0 cparasitic c=100f
-XCvcn vcn 0 cparasitic c=60f
-XCvcp vcp 0 cparasitic c=60f
-XCpdh pdh 0 cparasitic c=100f
-XCpdbh pdbh 0 cparasitic c=100f
-XCcode0 ch0 0 cparasitic c=10f
-XCcode1 ch1 0 cparasitic c=10f
-XCcode2 ch2 0 cparasitic c=10f
-XCcode3 ch3 0 cparasitic c=10f
-XCcode4 ch4 0 cparasitic c=10f

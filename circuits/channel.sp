@@ -1,4 +1,4 @@
-.subckt channel vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 pd code0 code1 code2 code3 code4 obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7 share0 share1 share2 share3 share4 share5 share6 share7 any vdda vddd vss
+.subckt filter_row vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 pd code0 code1 code2 code3 code4 copy0 copy1 copy2 copy3 copy4 copy5 copy6 copy7 unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 vbn pdh vdda vddd vss
 
 * CONTROL UP TO 3.3 V
 Xup_pd pd pdh pdbh vddd vdda vss level_up
@@ -12,18 +12,49 @@ Xup_code4 code4 ch4 chb4 vddd vdda vss level_up
 Xbias vdda vss pdh pdbh vbn vcn vcp bias
 
 * V-TO-I CONVERTERS
-Xvtoi0 vin0 bank node0 rep vcp pdbh vdda vss vtoi
-Xvtoi1 vin1 bank node1 rep vcp pdbh vdda vss vtoi
-Xvtoi2 vin2 bank node2 rep vcp pdbh vdda vss vtoi
-Xvtoi3 vin3 bank node3 rep vcp pdbh vdda vss vtoi
-Xvtoi4 vin4 bank node4 rep vcp pdbh vdda vss vtoi
-Xvtoi5 vin5 bank node5 rep vcp pdbh vdda vss vtoi
-Xvtoi6 vin6 bank node6 rep vcp pdbh vdda vss vtoi
-Xvtoi7 vin7 bank node7 rep vcp pdbh vdda vss vtoi
+Xvtoi0 vin0 bank copy0 rep vcp pdbh vdda vss vtoi
+Xvtoi1 vin1 bank copy1 rep vcp pdbh vdda vss vtoi
+Xvtoi2 vin2 bank copy2 rep vcp pdbh vdda vss vtoi
+Xvtoi3 vin3 bank copy3 rep vcp pdbh vdda vss vtoi
+Xvtoi4 vin4 bank copy4 rep vcp pdbh vdda vss vtoi
+Xvtoi5 vin5 bank copy5 rep vcp pdbh vdda vss vtoi
+Xvtoi6 vin6 bank copy6 rep vcp pdbh vdda vss vtoi
+Xvtoi7 vin7 bank copy7 rep vcp pdbh vdda vss vtoi
 
 * AVERAGE AND EPSILON
-Xaverage node0 node1 node2 node3 node4 node5 node6 node7 bank rep epsb vcn pdh pdbh vdda vss average
+Xaverage unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 bank rep epsb vcn pdh pdbh vdda vss average
 Xdac ch0 ch1 ch2 ch3 ch4 epsb bank pdbh vdda vss eps_dac
+
+* WIRE LOADS
+XCvin0 vin0 vss cparasitic c=20f
+XCvin1 vin1 vss cparasitic c=20f
+XCvin2 vin2 vss cparasitic c=20f
+XCvin3 vin3 vss cparasitic c=20f
+XCvin4 vin4 vss cparasitic c=20f
+XCvin5 vin5 vss cparasitic c=20f
+XCvin6 vin6 vss cparasitic c=20f
+XCvin7 vin7 vss cparasitic c=20f
+XCbank bank vss cparasitic c=40f
+XCrep rep vss cparasitic c=30f
+XCepsb epsb vss cparasitic c=20f
+XCvbn vbn vss cparasitic c=100f
+XCvcn vcn vss cparasitic c=60f
+XCvcp vcp vss cparasitic c=60f
+XCpdh pdh vss cparasitic c=100f
+XCpdbh pdbh vss cparasitic c=100f
+XCcode0 ch0 vss cparasitic c=10f
+XCcode1 ch1 vss cparasitic c=10f
+XCcode2 ch2 vss cparasitic c=10f
+XCcode3 ch3 vss cparasitic c=10f
+XCcode4 ch4 vss cparasitic c=10f
+.ends filter_row
+
+.subckt channel vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 pd code0 code1 code2 code3 code4 obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7 share0 share1 share2 share3 share4 share5 share6 share7 any vdda vddd vss
+
+* FILTER ROW
+* Each pixel's copy and unit outputs meet on its comparator node.
+Xrow vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 pd code0 code1 code2 code3 code4 node0 node1 node2 node3 node4 node5 node6 node7
++ node0 node1 node2 node3 node4 node5 node6 node7 vbn pdh vdda vddd vss filter_row
 
 * SLICES
 Xslice0 vin0 node0 vcom objh0 winh0 shareh0 vbn pdh vdda vss slice
@@ -67,14 +98,6 @@ Xdown_any anyh any vddd vss level_down
 
 * WIRE LOADS
 * vcom and the slice's share of each node are drawn in the slice and come with its extraction.
-XCvin0 vin0 vss cparasitic c=20f
-XCvin1 vin1 vss cparasitic c=20f
-XCvin2 vin2 vss cparasitic c=20f
-XCvin3 vin3 vss cparasitic c=20f
-XCvin4 vin4 vss cparasitic c=20f
-XCvin5 vin5 vss cparasitic c=20f
-XCvin6 vin6 vss cparasitic c=20f
-XCvin7 vin7 vss cparasitic c=20f
 XCnode0 node0 vss cparasitic c=8f
 XCnode1 node1 vss cparasitic c=8f
 XCnode2 node2 vss cparasitic c=8f
@@ -107,18 +130,5 @@ XCshare4 shareh4 vss cparasitic c=10f
 XCshare5 shareh5 vss cparasitic c=10f
 XCshare6 shareh6 vss cparasitic c=10f
 XCshare7 shareh7 vss cparasitic c=10f
-XCbank bank vss cparasitic c=40f
-XCrep rep vss cparasitic c=30f
-XCepsb epsb vss cparasitic c=20f
-XCvbn vbn vss cparasitic c=100f
-XCvcn vcn vss cparasitic c=60f
-XCvcp vcp vss cparasitic c=60f
 XCanyh anyh vss cparasitic c=20f
-XCpdh pdh vss cparasitic c=100f
-XCpdbh pdbh vss cparasitic c=100f
-XCcode0 ch0 vss cparasitic c=10f
-XCcode1 ch1 vss cparasitic c=10f
-XCcode2 ch2 vss cparasitic c=10f
-XCcode3 ch3 vss cparasitic c=10f
-XCcode4 ch4 vss cparasitic c=10f
 .ends channel

@@ -32,8 +32,8 @@ def write_run(folder, winners, drop=None, passes=None):
                 columns[f"passed{pixel}"][span] = SUPPLY
     columns["no_object"][time < 20e-6] = SUPPLY
     columns["xchannel.node6"] = np.full_like(time, 1.9)
-    columns["xchannel.xvtoi6.mid2"] = np.full_like(time, 2.5)
-    columns["xchannel.xaverage.m6"] = np.full_like(time, 0.6)
+    columns["xchannel.xrow.xvtoi6.mid2"] = np.full_like(time, 2.5)
+    columns["xchannel.xrow.xaverage.m6"] = np.full_like(time, 0.6)
     if drop:
         del columns[drop]
     lines = [" ".join(["time"] + [f"v({name})" for name in columns])]

@@ -38,8 +38,8 @@ def run(folder, supply):
     time = column(table, "time")
     node = value_at(time, column(table, "xchannel.node6"), SPOT[1])
     print(f"spot_node_v = {node:.4g}")
-    print(f"spot_pmos_cascode_vsd = {value_at(time, column(table, 'xchannel.xvtoi6.mid2'), SPOT[1]) - node:.4g}")
-    print(f"spot_nmos_cascode_vds = {node - value_at(time, column(table, 'xchannel.xaverage.m6'), SPOT[1]):.4g}")
+    print(f"spot_pmos_cascode_vsd = {value_at(time, column(table, 'xchannel.xrow.xvtoi6.mid2'), SPOT[1]) - node:.4g}")
+    print(f"spot_nmos_cascode_vds = {node - value_at(time, column(table, 'xchannel.xrow.xaverage.m6'), SPOT[1]):.4g}")
 
     done = time[column(table, "cal_done") > supply / 2]
     if done.size:
