@@ -33,13 +33,13 @@ First review
      - serious
      - Cascoded bank and unit outputs, with l = 1 um cascodes (see the note on the epsilon ratio lost to short cascodes).
      - epsilon bench at code 4 at every corner
-     - ratio at code 4 of 1.857 at tt, 2.323 at slow_cold and 1.743 at fast_hot on the extracted slice with KLU (`signoff sim signoff/bronze_spot.toml epsilon --corner CORNER`)
+     - ratio at code 4 of 1.949 at tt, 2.316 at slow_cold and 1.758 at fast_hot, and 1.861, 2.165 and 1.711 at code 3, with the epsilon bench's held outputs in the whole .ci/run of the README's results
    * - 4
      - The epsilon transistor's reference followed neither vdda nor the bank's V_T, so its V_DS goes negative at slow_cold and every code flags.
      - serious
      - V_DS is formed between the bank level and an rppd replica (R/4 carrying 4 I_avg), which follows the background with its full swing.
      - epsilon bench, which prints V_DS at 1.3, 1.5 and 2.2 V
-     - V_DS at 1.3, 1.5 and 2.2 V of 1.90, 1.79 and 1.38 V at tt, 1.58, 1.47 and 1.07 V at slow_cold, and 2.22, 2.11 and 1.70 V at fast_hot, from the runs of fault 3
+     - V_DS at 1.3, 1.5 and 2.2 V of 1.90, 1.79 and 1.38 V at tt, 1.58, 1.47 and 1.07 V at slow_cold, and 2.22, 2.11 and 1.70 V at fast_hot, in the whole .ci/run of the README's results
    * - 5
      - A transmission gate joining the grounded WTA gate to vin dips a bright input through its 10 kOhm source, and the comparator and switch oscillate.
      - serious
@@ -81,7 +81,7 @@ First review
      - moderate
      - The gain is stated as 12.4 uA into the bank at code 31, an LSB of 4 to 6 mV at every corner.
      - epsilon bench prints the LSB at 1.3 V
-     - at tt in the first build (LSB 4.82 mV at 1.3 V, Sparse); not measured with KLU, as for fault 3
+     - yes: LSB at 1.3 V of 4.83 mV at tt, 4.52 mV at slow_cold and 5.08 mV at fast_hot, in the whole .ci/run of the README's results
 
 Second review
 -------------
@@ -151,9 +151,9 @@ The first build was then read and run as a whole, on this machine. Its findings 
    * - 13
      - CI took 51.5 min, and its slowest run 22.9 min against ngspice's 30-minute limit for one run. Every deck factored with Sparse.
      - serious
-     - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives bridged at its ports, driven through 1 kOhm and loaded by 5 fF. The calibration bench stops its clock after calibration, and the wta sweeps step 2 mV without the direct Newton solve. Each bench's cost is measured.
+     - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives bridged at its ports, driven through 1 kOhm and loaded by 5 fF. The calibration bench stops its clock after calibration. The wta bench runs its 72 cases as one nested DC sweep in 2 mV steps, and the epsilon bench holds pixel 0's outputs and runs one nested sweep a code. The locked rows list the benches with the longest runs first, so signoff starts them first. Each bench's cost is measured.
      - the table of CPU time of the benches
-     - no: a whole .ci/run on a clean clone took 38.5 minutes and 230 CPU minutes of runs (the CPU time note), against 64.4 and 423 before the logic was bridged at its ports, and a second run of the same benches 44.5 minutes and 264 CPU minutes. signoff starts the supply run last, by the order of the locked rows, and its 693 s with the logic at transistor level end the run. The longest run was epsilon at slow_cold, 956 s and 1,147 s in the two runs, with four operating points from the transient fallback. The wta bench factors with Sparse, where KLU did not hold its figures
+     - yes: the whole .ci/run of the README's results took 19.9 minutes, of which the sign-off took 19.3 minutes and 151.5 CPU minutes of runs (the CPU time note), against 38.5 and 44.5 minutes with 230 and 264 CPU minutes in two runs of the build before. The longest run was supply's 602 s. The wta bench factors with Sparse, where KLU did not hold its figures
    * - 14
      - On an exact tie of two or three pixels two or three winner lines were high, while the port table promises a one-hot winner.
      - moderate
@@ -163,15 +163,15 @@ The first build was then read and run as a whole, on this machine. Its findings 
    * - 15
      - The epsilon and calibration benches reached their operating points only by ngspice's transient fallback, and the epsilon bench lost a sweep point at slow_cold and fast_hot, so epsilon_adaptation was not measured there.
      - moderate
-     - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open had none either, and the switch now parks it with a 0.15 uA keeper on vbn, drawn in the slice. The epsilon and wta decks keep rshunt 1 TOhm, which their operating points still need at slow_cold with the keeper. The flips needed more Newton iterations a sweep point (see the notes on the start-up sense node, the epsilon sweeps and the WTA operating points). With KLU a failed step could leave NaN in every node. The keeper cured that in the nominal calibration run but not in mismatch samples at slow_cold, so the long benches keep chgtol 1e-15 and start from zero with a supply ramp instead of an operating point in power-down, and say so (see the note on that stop).
+     - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open had none either, and the switch now parks it with a 0.15 uA keeper on vbn, drawn in the slice. The epsilon bench no longer sweeps through the comparator's fold: it holds pixel 0's copy and unit outputs and takes the switching point where their currents are equal, without rshunt. The wta deck keeps rshunt 1 TOhm, which its operating points at slow_cold still need with the keeper. With KLU a failed step could leave NaN in every node. The keeper cured that in the nominal calibration run but not in mismatch samples at slow_cold, so the long benches keep chgtol 1e-15 and start from zero with a supply ramp instead of an operating point in power-down, and say so (see the notes on the start-up sense node, the epsilon sweeps, the WTA operating points and the long benches' stop).
      - every bench's log; the epsilon bench at every corner
-     - partly: in the whole .ci/run every run of the long benches went through, with the calibration rows met in all 15 runs and decision_delay 480 ns at slow_cold. The epsilon bench met epsilon_adaptation (1.743 at worst, fast_hot), but four of its flips at slow_cold and one at fast_hot took the transient fallback after the keeper went in, at the fold of the comparator's DC curve, and the deck says so. No other run of that sign-off started from it (its logs read for 'Transient op started')
+     - yes: in the whole .ci/run every run went through, with the calibration rows met in all 15 runs, decision_delay 480 ns at slow_cold and epsilon_adaptation 1.711 at worst (fast_hot, code 3). No run's log reports a transient operating point or 'timestep too small'
    * - 16
      - The epsilon transistor's gate is at vdda, so epsilon follows the analog supply, and how far it moves over 3.0 to 3.6 V after a calibration at 3.3 V was not known.
      - moderate
      - The crossings run epsilon at the code in use against vdda at tt.
      - the crossings record
-     - at code 3 at tt, dark epsilon moves by -0.73 LSB at 3.0 V and +0.91 LSB at 3.6 V against 3.3 V (crossings record); the datasheet is not written yet
+     - at code 3 at tt, dark epsilon moves by -0.84 LSB at 3.0 V and +0.91 LSB at 3.6 V against 3.3 V (crossings record); the datasheet is not written yet
    * - 17
      - Ties wider than three gave no winner, because the shared tail current in each cell fell below the 1.1 uA sink. A spot saturated at 2.4 V over five pixels failed the same way.
      - serious
@@ -189,10 +189,50 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - serious
      - As for finding 12, the logic runs as XSPICE primitives except in supply and powerdown, and each bench's cost is measured.
      - the table of CPU time of the benches
-     - no: as for finding 13
+     - yes: as for finding 13
    * - 20
      - The comparator's clamp is a feedback loop with high-impedance poles at amp and at the node, and no run showed its stability.
      - moderate
      - The clamp bench opens the loop at amp with a voltage and a current injection, keeps the closed loop's operating point, and gives the least phase margin over eleven net node currents of both signs (clamp_stability, at least 45 degrees).
      - the clamp bench at every corner and at the crossings
      - yes: 50.15 degrees at tt, 52.27 at slow_cold and 54.99 at fast_hot (`signoff sim signoff/bronze_spot.toml clamp --corner CORNER`), 51.6 to 57.4 at the crossings
+
+Review of the drawn slice
+-------------------------
+
+The build with the drawn slice was read and run as a whole in the same way. The rows below are the findings that the benches cover now. Findings 24 to 29, 31 and 32 (the filter's uniform limit with mismatch, the two-star rows, the checks on the transistor-level logic, the length of the notes, the model's account of the threshold error and the aim of about 185 CPU minutes with the model and the flow in) are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes now
+   * - 21
+     - signoff starts the runs in the order of the locked rows, and the supply and powerdown rows came last, so both runs started 26 minutes into the sign-off and ended it near 39 minutes.
+     - serious
+     - The locked rows are grouped by bench, longest runs first (epsilon, supply, flow, calibration, powerdown, wta, model, then the short benches), and the benches' cost is cut.
+     - the CPU time note; the wall time of .ci/run
+     - yes: supply started first and ended 10.0 minutes into a sign-off of 19.3 minutes (finding 13)
+   * - 22
+     - The epsilon bench's slow_cold run took over 1,000 s, because each flip sweep fell back to a transient operating point at the comparator's fold, and at the crossing of ss MOS with bcs passives one sweep found no operating point.
+     - moderate
+     - The bench holds pixel 0's copy and unit outputs at the comparator's balance level and takes the switching point where their currents are equal, so no sweep passes the fold. The comparison with the flip sweep at three corners and that crossing is recorded in the note on the epsilon sweeps.
+     - the epsilon bench's time and logs; the crossings record
+     - yes: 27 to 37 s a run with no transient fallback, and the crossing now measures a ratio of 1.907; the two methods agree within 0.45 mV, the flip sweep's own resolution
+   * - 23
+     - epsilon_adaptation was taken at codes 4, 16 and 31, while the calibration leaves code 3 whenever no trial flags.
+     - moderate
+     - The epsilon bench includes code 3.
+     - the epsilon bench
+     - yes: code 3 sets the least ratio at every corner, 1.711 at worst (fast_hot)
+   * - 30
+     - Holding the comparator node with one source measures the clamp followers, not the mirrors, so the switching point has no zero crossing there.
+     - serious
+     - The copy's output and the unit's output are held by a source each, in a row built from the channel's own filter row without slice 0.
+     - the epsilon bench
+     - yes: every sweep of the three corners crosses zero once in each background, as the deck checks

@@ -14,7 +14,7 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone (2026-12-24, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The run took 38.5 minutes and 230 CPU minutes, and a second run of the same benches 44.5 minutes, with the same figures. Both are over the 30 minutes that CI may take (see the CPU time note in doc/).
+The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone with an empty HOME (2026-12-24, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 19.9 minutes and its sign-off runs 151.5 CPU minutes (see the CPU time note in doc/).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -23,9 +23,9 @@ The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn
 | bright_spot (2.4 V spot on a dark row) | at least 1 | 1 | every corner | extracted slice | met |
 | winner lead needed, with mismatch | at most 60 mV | 48 mV | fast_hot sample 1 | extracted slice | met; 2 mV sweep steps |
 | winner lead needed, stretch | at most 40 mV | 48 mV | fast_hot sample 1 | extracted slice | missed (stretch); 30 mV at best |
-| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.743 | fast_hot | extracted slice | met; LSB at 1.3 V 4.53 to 5.07 mV |
+| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.711 | fast_hot, code 3 | extracted slice | met; LSB at 1.3 V 4.52 to 5.08 mV |
 | no_object on a dark frame, with mismatch | 1 | 1 | every sample | extracted slice | met |
-| objects passing at 1.5 V and at 2.2 V, with mismatch | 8, 8 | 8, 8 | every sample | extracted slice | met |
+| objects passing at 1.5 V and at 2.2 V, with mismatch | 8, 8 | 8, 8 | every sample | extracted slice | met; at 2.2 V one or two background pixels passed beside the object too in 9 of the 15 runs (tt 3, slow_cold 4, fast_hot 2), which the row does not count |
 | decision delay | at most 500 ns | 480 ns | slow_cold | extracted slice | met |
 | wake to a calibrated decision | at most 20 us | 16.025 us | every corner | extracted slice | met |
 | bias start-up | at most 3 us | 0.53 us | slow_cold | schematic | met; 0.54 us at the worst crossing |
@@ -37,7 +37,7 @@ The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn
 | model switching point, false-object rate | at most 10 mV, 1e-3 | | | | model not built |
 | logic routing and slack | 0, at least 0 ns | | | | flow not built |
 
-The crossings record in doc/ gives the runs outside the sign-off corners, among them the epsilon bench, which found no operating point for one sweep at ss MOS with bcs passives, and epsilon at the code in use against vdda.
+The crossings record in doc/ gives the runs outside the sign-off corners, among them epsilon at the code in use against vdda.
 
 The first build's whole sign-off run (.ci/run on a clean clone on 2026-12-22, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN, all on the schematic, Sparse and d_cosim) gave these figures, worst over the corners and the mismatch samples:
 
