@@ -23,6 +23,16 @@ def line(code, level, eps_mv, kind="record", vds=None):
     return f"{kind} code {code} background {level:g} trip {trip(level, eps_mv):.6f} sweep_end {stop:g} vds {vds:g}"
 
 
+def printed_from(module, text):
+    """Figures that a figure script prints for a run log."""
+    with tempfile.TemporaryDirectory() as folder:
+        Path(folder, "run.log").write_text(text)
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            module.run(folder, 1.2)
+    return printed(output.getvalue())
+
+
 def log(eps=None, extra=()):
     """Run log with epsilon 5 mV a code at 1.3 V, 4 at 1.5 V and 2 at 2.2 V unless given."""
     eps = eps or {}
@@ -49,12 +59,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(last["ratio"], 1.6, places=3)
 
     def test_printed_figures(self):
-        with tempfile.TemporaryDirectory() as folder:
-            Path(folder, "run.log").write_text(log())
-            output = io.StringIO()
-            with contextlib.redirect_stdout(output):
-                epsilon.run(folder, 1.2)
-        values = printed(output.getvalue())
+        values = printed_from(epsilon, log())
         self.assertAlmostEqual(values["ratio"], 2, places=3)
         self.assertAlmostEqual(values["hold_v"], 1.525, places=3)
         self.assertIn("vds_2p2", values)
@@ -133,12 +138,7 @@ class CodeInUse(unittest.TestCase):
         self.assertAlmostEqual(epsilon_mv_of(epsilon.records(text, "reference")[(3, 1.3)]), 10, places=3)
 
     def test_printed_holds_in_order(self):
-        with tempfile.TemporaryDirectory() as folder:
-            Path(folder, "run.log").write_text(code_in_use_log())
-            output = io.StringIO()
-            with contextlib.redirect_stdout(output):
-                epsilon_code_in_use.run(folder, 1.2)
-        values = printed(output.getvalue())
+        values = printed_from(epsilon_code_in_use, code_in_use_log())
         self.assertAlmostEqual(values["hold_v"], 1.32, places=3)
         self.assertAlmostEqual(values["hold_reference_v"], 1.52, places=3)
 
