@@ -6,6 +6,7 @@ import numpy as np
 
 from bronze_spot.figures.wta import cases, lead_needed, worst
 from bronze_spot.measure import MeasureError
+from records import write_table
 
 STEP = 0.5e-3
 
@@ -27,10 +28,7 @@ def sweep(position, threshold, glitch=None, vddd=1.2):
 
 
 def write_sweep(path, table):
-    names = ["lead"] + list(table)
-    lead = table["top"] - table["runner"]
-    rows = [" ".join(f"{value:.10e}" for value in [lead[i]] + [table[name][i] for name in table]) for i in range(len(lead))]
-    Path(path).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    write_table(path.parent, path.name, {"lead": table["top"] - table["runner"], **table})
 
 
 def all_cases(threshold=30e-3, special=None):
