@@ -1,6 +1,6 @@
 # Epsilon sweeps without operating points under KLU
 
-The epsilon bench measures the filter's switching point with pixel 0's two outputs held apart. The row contains the level shifters, bias, the eight V-to-I converters, average and eps_dac as the channel has them, and pixels 1 to 7 keep their extracted slices on their comparator nodes. Pixel 0's copy output and its unit output each have a voltage source at the comparator's balance level. The switching point is the ramp level where the copy's current equals the unit's, interpolated between sweep points. One source on the joined node would measure the clamp followers instead (Design review of the channel plan, finding 30).
+The epsilon bench measures the filter's switching point with pixel 0's two outputs held apart. The row is the channel's own filter row (level shifters, bias, the eight V-to-I converters, average and eps_dac), and pixels 1 to 7 keep their extracted slices on their comparator nodes. Pixel 0's copy output and its unit output each have a voltage source at the comparator's balance level. The switching point is the ramp level where the copy's current equals the unit's, interpolated between sweep points. One source on the joined node would measure the clamp followers instead (Design review of the channel plan, finding 30).
 
 ## Cause
 
