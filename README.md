@@ -80,7 +80,7 @@ make test       # the tests: Python measurement tests and the logic testbench
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, and channel.sp, the analog top |
+| circuits/ | one SPICE subcircuit a block, and channel.sp, the analog top with its filter row |
 | rtl/ | the calibration logic in SystemVerilog |
 | benches/ | ngspice decks, one a locked row's figure |
 | bronze_spot/ | measurement code that turns a bench's record into figures, and the clamp bench, which writes and runs its own decks |
