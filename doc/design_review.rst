@@ -153,7 +153,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - serious
      - KLU for every transient and DC deck, by the configuration's options. The long benches run at reltol 1e-3 with a 50 ns step, and the logic as XSPICE primitives bridged at its ports, driven through 1 kOhm and loaded by 5 fF. The calibration bench stops its clock after calibration. The wta bench runs its 72 cases as one nested DC sweep in 2 mV steps, and the epsilon bench holds pixel 0's outputs and runs one nested sweep a code. The locked rows list the benches with the longest runs first, so signoff starts them first. Each bench's cost is measured.
      - the table of CPU time of the benches
-     - yes: the whole .ci/run of the README's results took 19.9 minutes, of which the sign-off took 19.3 minutes and 151.5 CPU minutes of runs (the CPU time note), against 38.5 and 44.5 minutes with 230 and 264 CPU minutes in two runs of the build before. The longest run was supply's 602 s. The wta bench factors with Sparse, where KLU did not hold its figures
+     - yes: the whole .ci/run of the README's results took 19.9 minutes, of which the sign-off took 19.3 minutes and 151.5 CPU minutes of runs (the CPU time note), and a second run of the same benches 22.3 minutes and 169.1 CPU minutes, against 38.5 and 44.5 minutes with 230 and 264 CPU minutes in two runs of the build before. The longest run was supply's, 602 s and 673 s. The wta bench factors with Sparse, where KLU did not hold its figures
    * - 14
      - On an exact tie of two or three pixels two or three winner lines were high, while the port table promises a one-hot winner.
      - moderate

@@ -14,7 +14,7 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone with an empty HOME (2026-12-24, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 19.9 minutes and its sign-off runs 151.5 CPU minutes (see the CPU time note in doc/).
+The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone with an empty HOME (2026-12-24, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 19.9 minutes and its sign-off runs 151.5 CPU minutes, and a second run of the same benches 22.3 minutes and 169.1 CPU minutes with the same figures (see the CPU time note in doc/).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The benches run with KLU, except the wta bench (Sparse, see the note on the WTA operating points), and every bench that holds slices simulates the slice extracted from its layout. The long benches (channel, calibration, delay, wake) run at reltol 1e-3 with chgtol 1e-15, start from zero with a supply ramp, and run the logic as XSPICE primitives bridged at its ports, with the clock and pd driven through 1 kOhm and the outputs loaded by 5 fF. ngspice holds trtol at 1 in any deck with an XSPICE device, so these benches run at that tolerance. The calibration bench stops its clock after calibration. The supply and powerdown benches run the logic at transistor level, at the configuration's reltol 1e-4. The wta bench runs its 72 cases as one nested DC sweep, and the epsilon bench holds pixel 0's copy and unit outputs and runs one nested sweep a code.
 
-A whole .ci/run on a clean clone of this build (empty HOME, 8 cores, 2026-12-24) took 19.9 minutes of wall time, of which the bronze_spot sign-off took 19.3 minutes and 151.5 CPU minutes of runs. It ended SIGNOFF OPEN for bronze_spot (only the pending rows open) and SIGNOFF PASS for the slice. The build before took 38.5 and 44.5 minutes in two whole runs, with 230 and 264 CPU minutes of runs, so the machine's speed varies between runs by 10 to 30 %. The table gives each bench's runs in that run, timed from the deck's writing to the post script's record, with eight runs sharing the 8 cores.
+A whole .ci/run on a clean clone of this build (empty HOME, 8 cores, 2026-12-24) took 19.9 minutes of wall time, of which the bronze_spot sign-off took 19.3 minutes and 151.5 CPU minutes of runs. It ended SIGNOFF OPEN for bronze_spot (only the pending rows open) and SIGNOFF PASS for the slice. A second whole run, of the same benches with only documents and tests changed, took 22.3 minutes, with a sign-off of 21.6 minutes and 169.1 CPU minutes and the same figures. The build before took 38.5 and 44.5 minutes in two whole runs, with 230 and 264 CPU minutes of runs, so the machine's speed varies between runs by 10 to 30 %. The table gives each bench's runs in that run, timed from the deck's writing to the post script's record, with eight runs sharing the 8 cores.
 
 | Bench | Runs | Wall time a run (s) | CPU minutes in all | Before (CPU minutes) | Notes |
 |---|---|---|---|---|---|
