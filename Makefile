@@ -1,11 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_MODELS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 LOGIC := build/logic
 
-.PHONY: all setup channel test logic logic-test logic-bench clean-logic layout layout-png crossings
+.PHONY: all setup channel test logic logic-test logic-bench clean-logic logic-flow flow-bench layout layout-png crossings
 
 all: logic layout
 
@@ -91,6 +93,17 @@ logic-bench: $(LOGIC)/tb_rtl.vvp $(LOGIC)/tb_gate.vvp
 
 clean-logic:
 	rm -rf $(LOGIC)
+
+# PLACE AND ROUTE
+# The stock ORFS flow on rtl/, then OpenSTA at its slow and fast corners. Under
+# signoff the work goes to the run's own folder.
+FLOW_WORK = $(or $(SIGNOFF_DIR),build/flow)
+
+logic-flow:
+	scripts/logic_flow.sh $(FLOW_WORK)
+
+flow-bench: logic-flow
+	python3 -m bronze_spot.flow_report $(FLOW_WORK)
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of the specification's ranges,
