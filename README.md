@@ -35,7 +35,7 @@ The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn
 | slice decision delay (own row of signoff/slice.toml) | at most 100 ns | 63.6 ns | fast_hot | extracted slice | met |
 | logic testbench failures, unknowns after reset | 0, 0 | 0, 0 | RTL and gate views | RTL and gate netlist | met |
 | model switching point, false-object rate | at most 10 mV, 1e-3 | | | | model not built |
-| logic routing and slack | 0, at least 0 ns | | | | flow not built |
+| logic routing and slack, slow and fast | 0, at least 0 ns, at least 0 ns | 0, 0.369 ns, 0.128 ns | hold at both corners | routed logic, extracted | met in the flow bench's own run, not yet in a whole run (see the note on the logic's place and route) |
 
 The crossings record in doc/ gives the runs outside the sign-off corners, among them epsilon at the code in use against vdda.
 
@@ -65,7 +65,7 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of these machines), ngspice 45, Yosys, Icarus Verilog, KLayout (the slice's drawing and DRC), Netgen (the slice's LVS), GNU make and Python 3 with pip. `signoff` is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs these tools on the PATH: `signoff` (the sign-off command of these machines), ngspice 45, Yosys, Icarus Verilog, KLayout (the slice's drawing and DRC), Netgen (the slice's LVS), GNU make and Python 3 with pip, and for the logic's place and route OpenROAD, OpenSTA (`sta`) and the ORFS flow in $FLOW_HOME (default /opt/orfs/flow). `signoff` is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -74,7 +74,7 @@ make channel    # main job: the channel bench at tt, printing the three row deci
 make test       # the tests: Python measurement tests and the logic testbench
 ```
 
-`make channel` installs the Python packages, synthesises the logic and runs `signoff sim signoff/bronze_spot.toml channel --corner tt --samples 0`. `signoff run signoff/bronze_spot.toml` runs every bench at every corner, and `signoff run signoff/slice.toml` checks the drawn slice (DRC, LVS, extraction, its own row and a planted layout fault). .ci/run does both after the tests. `make crossings` runs each block's shortest bench where process, supplies and temperature move apart (see the crossings record in doc/); it is not part of CI.
+`make channel` installs the Python packages, synthesises the logic and runs `signoff sim signoff/bronze_spot.toml channel --corner tt --samples 0`. `signoff run signoff/bronze_spot.toml` runs every bench at every corner, and `signoff run signoff/slice.toml` checks the drawn slice (DRC, LVS, extraction, its own row and a planted layout fault). .ci/run does both after the tests. `make flow-bench` places and routes the logic and prints its three flow figures, as the sign-off's flow bench does. `make crossings` runs each block's shortest bench where process, supplies and temperature move apart (see the crossings record in doc/); it is not part of CI.
 
 ## Layout of the project
 
@@ -84,7 +84,8 @@ make test       # the tests: Python measurement tests and the logic testbench
 | rtl/ | the calibration logic in SystemVerilog |
 | benches/ | ngspice decks, one a locked row's figure |
 | bronze_spot/ | measurement code that turns a bench's record into figures, and the clamp bench, which writes and runs its own decks |
-| scripts/ | synthesis, the logic's transistor-level and XSPICE netlists, and the slice layout and its picture |
+| flow/ | the logic's ORFS configuration, its SDC and the timing script of the routed block |
+| scripts/ | synthesis, the logic's transistor-level and XSPICE netlists, the place-and-route run, and the slice layout and its picture |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the logic testbench, test cases and planted faults |
