@@ -61,7 +61,7 @@ The figures come from `signoff sim signoff/bronze_spot.toml flow --corner tt --o
 
 The worst setup slack is 7.566 ns at the slow corner, from the cal_done flop to winner[2] against the 10 ns bound. The flow's own last report gave 7.566 ns for setup and 0.125 ns for hold over both corners. The block has 241 cells (20 flops, the clock gate, 13 clock buffers and 59 buffers from port buffering and repair) and 830 fill cells in a core of 5,879 um2 and a die of 113 um square. The detailed router reached no violation in its fourth pass.
 
-The bench took 102 s of wall time and 108 s of CPU time (90 s user, 18 s system) on one core, with a load average of about 1 on the 8 cores. Detailed routing took 33 s of it and global routing 10 s. The flow alone, run by hand with NUM_CORES = 2, took 86 s and gave the same databases, step by step.
+Two runs of that command took 102 s and 119 s of wall time and 108 s and 125 s of CPU time (user and system) on one core, while the machine's load average stood between 0.5 and 2.1 on its 8 cores. Detailed routing took 33 s of a run and global routing 10 s. The flow alone, run by hand with NUM_CORES = 2, took 86 s and gave the same databases, step by step.
 
 The routed netlist also passed the logic testbench once, outside the bench, with 24 cases passed and no unknowns after reset (`iverilog -g2012 -s channel_logic_tb` on the kit's cell models, 6_final.v and tests/logic/channel_logic_tb.sv).
 
