@@ -11,9 +11,9 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 set_max_fanout 8 [current_design]
 
-# The comparator and WTA decisions and pd come through level_down with no clock
-# of their own. They get a launch on clk only so that they can start a path, and
-# a plain bound replaces the clocked check. Hold is not checked on them.
+# The comparator and WTA decisions come through level_down, and pd from outside,
+# with no clock of their own. They get a launch on clk only so that they can start
+# a path, and a plain bound replaces the clocked check. Hold is not checked on them.
 set_input_delay 0 -clock clk $async_inputs
 set_max_delay 10 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

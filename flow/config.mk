@@ -30,5 +30,5 @@ export HOLD_SLACK_MARGIN = 0.1
 # ROUTING
 export FASTROUTE_TCL = $(flow_dir)/fastroute.tcl
 
-# Decap cells placed after detailed routing break the routes, so only plain fill is used.
+# Fill goes in after detailed routing, so it holds no decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -35,7 +35,7 @@ The clock clk has a period of 500 ns, with an uncertainty of 0.2 ns for setup an
 | winner, passed, no_object | 10 ns at most from any start point, no hold check |
 | code, cal_done, cal_fail | output delay 250 ns (max) and 0 ns (min) against clk |
 
-The inputs come from level_down with no clock of their own, and the decisions are combinational from them and from cal_done. A plain bound therefore replaces the clocked check on these paths. The SDC sets the 5 % derate, early and late, that the timing below uses.
+The decision inputs come from level_down and pd from outside, none with a clock of its own, and the decisions are combinational from them and from cal_done. A plain bound therefore replaces the clocked check on these paths. The SDC sets the 5 % derate, early and late, that the timing below uses.
 
 ## Timing and figures
 
