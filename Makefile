@@ -5,7 +5,7 @@ KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 CELL_MODELS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 LOGIC := build/logic
 
-.PHONY: all setup channel test logic logic-test logic-bench clean-logic layout layout-png crossings
+.PHONY: all setup channel test logic logic-test logic-bench logic-table clean-logic layout layout-png crossings
 
 all: logic layout
 
@@ -65,21 +65,31 @@ $(LOGIC)/logic_xspice.sp: $(LOGIC)/channel_logic.json scripts/logic_xspice.py sc
 	python3 scripts/logic_xspice.py $< $@ --liberty $(KIT_LIBERTY)
 
 # TESTBENCH
-# The same bench runs on the RTL and on the synthesised netlist.
-$(LOGIC)/tb_rtl.vvp: $(RTL) tests/logic/channel_logic_tb.sv
+# The same bench runs on the RTL and on the synthesised netlist. Its stand-in
+# channel takes its tables from channel_model.svh, which is committed.
+TB := tests/logic/channel_logic_tb.sv
+TB_MODEL := tests/logic/channel_model.svh
+
+$(LOGIC)/tb_rtl.vvp: $(RTL) $(TB) $(TB_MODEL)
 	mkdir -p $(LOGIC)
-	iverilog -g2012 -o $@ -s channel_logic_tb $^ $(CELL_MODELS) 2> $(LOGIC)/tb_rtl.iverilog.log \
+	iverilog -g2012 -I tests/logic -o $@ -s channel_logic_tb $(RTL) $(TB) $(CELL_MODELS) 2> $(LOGIC)/tb_rtl.iverilog.log \
 	  || { cat $(LOGIC)/tb_rtl.iverilog.log; false; }
 
-$(LOGIC)/tb_gate.vvp: $(LOGIC)/channel_logic.v tests/logic/channel_logic_tb.sv
-	iverilog -g2012 -o $@ -s channel_logic_tb $(CELL_MODELS) $^ 2> $(LOGIC)/tb_gate.iverilog.log \
+$(LOGIC)/tb_gate.vvp: $(LOGIC)/channel_logic.v $(TB) $(TB_MODEL)
+	iverilog -g2012 -I tests/logic -o $@ -s channel_logic_tb $(CELL_MODELS) $(LOGIC)/channel_logic.v $(TB) 2> $(LOGIC)/tb_gate.iverilog.log \
 	  || { cat $(LOGIC)/tb_gate.iverilog.log; false; }
+
+# Tables of the stand-in channel from a record of the channel model, for
+# example make logic-table MODEL_JSON=build/signoff/NAME/spec/model/tt/model.json.
+logic-table:
+	@test -n "$(MODEL_JSON)" || { echo "make logic-table MODEL_JSON=<the model's model.json>"; false; }
+	python3 -m bronze_spot.logic_table $(MODEL_JSON) $(TB_MODEL)
 
 logic-test: $(LOGIC)/tb_rtl.vvp $(LOGIC)/tb_gate.vvp
 	for view in rtl gate; do \
 	  echo "channel_logic_tb on the $$view view"; \
 	  vvp -n $(LOGIC)/tb_$$view.vvp > $(LOGIC)/tb_$$view.log || exit 1; \
-	  grep -E '^(case|FAIL|UNKNOWN|failures|reset_unknowns)' $(LOGIC)/tb_$$view.log; \
+	  grep -E '^(case|FAIL|UNKNOWN|model|failures|reset_unknowns)' $(LOGIC)/tb_$$view.log; \
 	  grep -q '^failures = 0$$' $(LOGIC)/tb_$$view.log || exit 1; \
 	  grep -q '^reset_unknowns = 0$$' $(LOGIC)/tb_$$view.log || exit 1; \
 	done

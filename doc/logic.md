@@ -83,19 +83,92 @@ logic_tr is the same netlist as kit cells. scripts/logic_spice.py takes each cel
 
 ## Testbench
 
-tests/logic/channel_logic_tb.sv checks the logic against a behavioural channel. Every code below a chosen threshold flags an object on the dark frame, so the threshold is the smallest code that holds no_object. The answer reaches object_any 1.35 us after the code changes, and it reads wrong until 3 us after pd last fell.
+tests/logic/channel_logic_tb.sv checks the logic on the RTL and on the gate netlist against a stand-in channel, which takes its thresholds, offsets and noise from the channel model at tt. The expected outputs follow from the pixel voltages and the model without noise.
 
-| Case | What it checks |
+### Stand-in channel
+
+Each row is eight pixel voltages v[k]. Pixel k flags (obj[k]) when
+
+v[k] > mean(v) + epsilon(code, mean) + z[k] sigma(mean) + noise
+
+where epsilon is the model's nominal epsilon of the code on the logic's code port, sigma is one sigma of the filter's threshold error, and both are interpolated linearly in the row's mean between the model's backgrounds. z[k] is a fixed draw of each pixel, in sigmas, so one draw gives a threshold offset that grows with the background as the model's sigma does. object_any is the OR of the obj lines. Among the flagging pixels the WTA takes the highest v[k] plus the cell's own offset draw (WTA offset sigma) and noise. Cells within 10 mV of the top cell tie, and two or three tied cells raise win and share, while four or more raise share alone, as the channel's second comparison does. Comparator and WTA noise are fresh seeded normal draws at every change of the row, the code or pd.
+
+The lines follow a change of the row or the code by 1.35 us (level_up and the comparator at one LSB), and read inverted until 3 us after pd last fell, so the search must not read the first trial early. Cases of pure output qualification drive the lines straight, as before.
+
+| Setting | Value | Reason |
+|---|---|---|
+| offset draws | $dist_normal, seed 11 | one set of z[k] and WTA offsets a mismatch case |
+| noise draws | $dist_normal, seed 23 | comparator and WTA noise |
+| random rows | $urandom, Icarus's fixed seed | row levels and pixel choice |
+| tie window | 10 mV | must exceed ten sigmas of WTA noise, or the bench fails at once |
+| clear winner lead | 30 mV | over the next passing cell, with offsets |
+
+### Model tables
+
+tests/logic/channel_model.svh holds the model's numbers as SystemVerilog, and the testbench includes it. It is generated and committed, and its first line says so. The model writes a record model.json in its run folder, and
+
+```
+make logic-table MODEL_JSON=<run folder>/model.json
+```
+
+runs `python3 -m bronze_spot.logic_table`, which reads and checks the record and rewrites the file. A record with a wrong shape, a background list that does not rise or does not cover 1.3 to 2.4 V, a value that is not a finite number, or a sigma below zero is refused, and the old file stays.
+
+| Key | Content |
 |---|---|
-| power-up from unknown flops | every flop, the clock gate's latch and the inputs start unknown, and pd rises before the first clock edge; no output is unknown or shows a decision at once and over 20 cycles, and a calibration at threshold 12 follows |
-| threshold 0, 1, 2, 3, 6, 8, 16, 17, 28, 29, 30, 31 | the code in use is the largest flagging code plus three, held at 31 (3, 3, 4, 5, 8, 10, 18, 19, 30, 31, 31, 31), with pd released at a different clock phase each time |
-| no threshold, code 31 flags | code 31 and cal_fail with cal_done |
-| pd pulse during the search | the search is cleared and the next one starts afresh |
-| pd cycle with the clock stopped | from run mode, the clock stops high, pd is high for 1 ms, and falls 10 us before the clock restarts; the outputs hold throughout and a new calibration follows |
-| pd pulse shorter than a clock period | a 126 ns pulse in run mode between two rising edges holds the outputs and starts a new calibration |
+| corner, source | one-line texts, copied into the file's second line |
+| backgrounds_v | at least two backgrounds, rising, covering 1.3 to 2.4 V (12 points in the model) |
+| epsilon_mv | 32 lists, one a code, each of one value a background: nominal input-referred epsilon |
+| threshold_sigma_mv | one sigma of one pixel's threshold error from mismatch, one value a background |
+| comparator_noise_mv | rms input-referred comparator noise, from .noise |
+| wta_offset_sigma_mv | one sigma of one WTA cell's input offset |
+| wta_noise_mv | rms WTA noise, from .noise |
 
-Every calibration also checks that the outputs hold until cal_done, that cal_done comes within 16.5 us and at least two cycles after the final code, and that the gated clock is quiet in power-down and after cal_done. Random rows then check the output qualification.
+The model is not built yet, so the committed file holds stand-in numbers, and its second line says so: epsilon 5 mV a code at 1.3 V falling linearly to 2.5 mV a code at 2.2 V with a 0.3 % bow a code, sigma 3 mV at 1.3 V rising linearly to 20 mV at 2.2 V, comparator noise 0.3 mV, WTA offset sigma 8 mV and WTA noise 0.5 mV. The file must be regenerated from the model's record once it exists.
+
+### Expected decisions
+
+The code in use is the largest code at which some pixel of the dark frame flags, plus three, held at 31, and cal_fail is set when code 31 still flags. A trial in which a pixel's margin lies within five sigmas of comparator noise (1.5 mV with the numbers above) may read either way, and the search may then end on either side of that code. Every other trial is exact, so the code is checked exactly unless a trial was within noise.
+
+In run mode a pixel within one code of its threshold at the code in use may pass or not. Every other pixel's decision is exact. The winner must be the leftmost of the passing cells that tie with the top one, where the tie follows from the model without noise. A cell within 5 mV of the tie window's edge, or of the top, lets any such cell win, and the bench counts those rows.
+
+### Cases
+
+| Case | Count | What it checks |
+|---|---|---|
+| power-up from unknown flops | 1 | every flop, the clock gate's latch and the inputs start unknown, and pd rises before the first clock edge; no output is unknown or shows a decision at once and over 20 cycles, and a calibration at threshold 12 follows |
+| threshold 0, 1, 2, 3, 6, 8, 16, 17, 28, 29, 30, 31 | 12 | a dark frame with one pixel raised so that it flags up to one code below the threshold, which gives codes 3, 3, 4, 5, 8, 10, 18, 19, 30, 31, 31, 31, with pd released at a different clock phase each time |
+| no threshold, code 31 flags | 1 | code 31 and cal_fail with cal_done |
+| threshold at code 1.02, 4.00, 27.98, 28.02, 30.98, 31.02 | 6 | a pixel whose threshold lies within noise of a code, near the code where the code in use reaches 31 and near cal_fail, with either neighbouring outcome accepted, then 10 clear and 4 near-threshold rows |
+| one pixel at 1.5 V on the dark frame | 1 | every code flags, which gives code 31 and cal_fail, then 10 clear and 4 near-threshold rows |
+| offset set 1 to 12 | 12 | a seeded draw of every pixel's threshold offset and WTA offset, calibration on the dark frame, then 40 clear and 8 near-threshold rows |
+| ties on the matched channel | 1 | without offsets, exact ties of 2 to 7 pixels at 2.0 V on 1.3 V from every first position (48 rows) give the leftmost tied pixel, and eight equal pixels, a uniform row, give no object |
+| pd pulse during the search | 1 | a pd pulse 7 us into a search clears it, and the next search starts afresh |
+| pd cycle with the clock stopped | 1 | from run mode, the clock stops high, pd is high for 1 ms, and falls 10 us before the clock restarts; the outputs hold throughout and a new calibration follows |
+| pd pulse shorter than a clock period | 1 | a 126 ns pulse in run mode between two rising edges holds the outputs and starts a new calibration |
+| 2-way to 8-way tie | 7 | lines driven straight from every first position, where the leftmost tied pixel wins, also with every other cell's win and share lines high |
+
+A clear row has zero to three spots between 30 mV above a background and 2.4 V, on a background of 1.3 to 2.2 V with 10 mV of spread. It is redrawn until no pixel is within one code of its threshold and the winner leads the next passing cell by 30 mV. A near-threshold row places one spot's margin evenly within one code of its threshold, on a background that the filter clearly holds. Each calibrated case with a model row also checks its own dark frame in run mode.
+
+Every calibration also checks that the outputs hold until cal_done, that cal_done comes within 16.5 us and at least two cycles after the final code, and that the gated clock is quiet in power-down and after cal_done. The power-up, threshold and pd cases end with random lines that check the output qualification (570 rows in all).
 
 Icarus starts every flop and latch as unknown, and on the gate netlist an output that is known from an unknown start is known, and the same, from any start. The power-up case therefore stands for every random start state, without drawing any.
 
-The bench prints one line per case, `pass` or `MISS` with its number of failures, then `failures = N` and `reset_unknowns = N`. reset_unknowns counts unknown outputs in the power-up case. `make logic-test` fails unless both are 0 on both views.
+### Figures
+
+The bench prints one line per case, `pass` or `MISS` with its number of failures, then the model counts, `failures = N` and `reset_unknowns = N`. reset_unknowns counts unknown outputs in the power-up case. `make logic-test` fails unless both are 0 on both views, and bronze_spot/logic_bench.py gives the sign-off the worse view of each. A case that misses stays in the list.
+
+With the stand-in numbers both views gave the same counts (`make logic-test`):
+
+| Count | Value |
+|---|---|
+| cases | 44 passed, 0 missed |
+| calibrations against the model | 37, of which 14 had a trial within noise and 2 ended one code off the noiseless result |
+| clear rows | 550, 494 with an object |
+| near-threshold rows | 124, 59 passed, 4 decided against the noiseless model |
+| tie rows on the matched channel | 48 |
+| rows with a WTA decision within noise | 0 |
+| failures, reset_unknowns | 0, 0 |
+
+### Planted fault
+
+tests/faults/guard_two_codes.patch sets the guard of calibration_search to two codes, as if the search ended on the smallest holding code. The [[fault]] entry guard_two_codes expects it to fail the logic_bench row. On a copy of the project with the patch applied, `make -s logic-bench` printed `failures = 26` and `reset_unknowns = 0`, with 26 of the 44 cases missed. Every calibration whose largest flagging code is 28 or less ends one code low, and fails wherever no trial was within noise.
