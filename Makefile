@@ -5,7 +5,7 @@ KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 CELL_MODELS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 LOGIC := build/logic
 
-.PHONY: all setup channel test logic logic-test logic-bench clean-logic layout layout-png crossings
+.PHONY: all setup channel test logic logic-test logic-bench clean-logic layout layout-png crossings datasheet-plots
 
 all: logic layout
 
@@ -91,6 +91,15 @@ logic-bench: $(LOGIC)/tb_rtl.vvp $(LOGIC)/tb_gate.vvp
 
 clean-logic:
 	rm -rf $(LOGIC)
+
+# DATASHEET
+# The plots in doc/plots/ and the results table, from the out folder of one whole
+# sign-off run. RUN_NAME names that run in each plot (RUN_NAME="CI run on 82e6836").
+RUN_OUT ?= build/signoff/bronze_spot
+
+datasheet-plots: setup
+	$(if $(RUN_NAME),,$(error give RUN_NAME, the run that $(RUN_OUT) holds))
+	python3 scripts/datasheet_plots.py $(RUN_OUT) --run "$(RUN_NAME)" --table
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of the specification's ranges,
