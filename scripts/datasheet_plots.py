@@ -37,9 +37,9 @@ def save(figure, path, run, source):
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
 
-    # A palette of 128 colours keeps the antialiased lines and a plot under 60 kB.
+    # A palette of 256 colours keeps the antialiased lines and a plot under 60 kB.
     path.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(colors=128).save(path, optimize=True)
+    Image.open(buffer).convert("RGB").quantize(colors=256).save(path, optimize=True)
     print(f"datasheet_plots: wrote {path} ({path.stat().st_size} bytes)")
 
 
@@ -103,16 +103,15 @@ def plot_delays(changes, path, run, source):
 # MODEL
 def plot_model(curves, path, run, source):
     figure, (axis,) = new_figure()
-    every = []
+    every = [point[name] for points in curves.values() for point in points for name in ("model_mv", "transistor_mv")]
+    low, high = min(every) - 5, max(every) + 5
+    axis.fill_between([low, high], [low - 10, high - 10], [low + 10, high + 10], color="0.9", label="limit, 10 mV")
+    axis.plot([low, high], [low, high], color="0.2", linewidth=1, label="model = transistors")
     for corner, points in curves.items():
         colour, marker = CORNER_STYLES.get(corner, (None, "o"))
-        transistor = [point["transistor_mv"] for point in points]
-        model = [point["model_mv"] for point in points]
-        axis.scatter(transistor, model, color=colour, marker=marker, s=18, label=corner)
-        every += transistor + model
-    low, high = min(every), max(every)
-    axis.plot([low, high], [low, high], color="0.2", linewidth=1, label="model = transistors")
-    axis.fill_between([low, high], [low - 10, high - 10], [low + 10, high + 10], color="0.85", label="limit, 10 mV")
+        axis.scatter([point["transistor_mv"] for point in points], [point["model_mv"] for point in points],
+                     color=colour, marker=marker, s=24, zorder=3, label=corner)
+    axis.set_xlim(low, high)
     axis.set_xlabel("switching point on transistors (mV)")
     axis.set_ylabel("switching point from the model (mV)")
     axis.set_title("Filter switching point, model against transistors", fontsize=10)

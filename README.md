@@ -76,6 +76,8 @@ make test       # the tests: Python measurement tests and the logic testbench
 
 `make channel` installs the Python packages, synthesises the logic and runs `signoff sim signoff/bronze_spot.toml channel --corner tt --samples 0`. `signoff run signoff/bronze_spot.toml` runs every bench at every corner, and `signoff run signoff/slice.toml` checks the drawn slice (DRC, LVS, extraction, its own row and a planted layout fault). .ci/run does both after the tests. `make crossings` runs each block's shortest bench where process, supplies and temperature move apart (see the crossings record in doc/); it is not part of CI.
 
+The datasheet in doc/ takes its plots and results table from one whole sign-off run. `make datasheet-plots RUN_OUT=build/signoff/bronze_spot RUN_NAME="CI run on COMMIT"` redraws the plots in doc/plots/, with RUN_NAME in each footnote, and prints the results table in markdown.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -84,8 +86,8 @@ make test       # the tests: Python measurement tests and the logic testbench
 | rtl/ | the calibration logic in SystemVerilog |
 | benches/ | ngspice decks, one a locked row's figure |
 | bronze_spot/ | measurement code that turns a bench's record into figures, and the clamp bench, which writes and runs its own decks |
-| scripts/ | synthesis, the logic's transistor-level and XSPICE netlists, and the slice layout and its picture |
+| scripts/ | synthesis, the logic's transistor-level and XSPICE netlists, the slice layout and its picture, and the datasheet's plots |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the logic testbench, test cases and planted faults |
-| doc/ | the logic and its path in the long benches, the slice layout, the design review table, the crossings, design failures and CPU times |
+| doc/ | the datasheet and its plots, the logic and its path in the long benches, the slice layout, the design review table, the crossings, design failures and CPU times |
