@@ -7,7 +7,7 @@ KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 CELL_MODELS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 LOGIC := build/logic
 
-.PHONY: all setup channel test logic logic-test logic-bench logic-table clean-logic logic-flow flow-bench layout layout-png crossings
+.PHONY: all setup channel test logic logic-test logic-bench logic-table clean-logic logic-flow flow-bench layout layout-png crossings datasheet-plots
 
 all: logic layout
 
@@ -114,6 +114,15 @@ logic-flow:
 
 flow-bench: logic-flow
 	python3 -m bronze_spot.flow_report $(FLOW_WORK)
+
+# DATASHEET
+# The plots in doc/plots/ and the results table, from the out folder of one whole
+# sign-off run. RUN_NAME names that run in each plot (RUN_NAME="CI run on 82e6836").
+RUN_OUT ?= build/signoff/bronze_spot
+
+datasheet-plots: setup
+	$(if $(RUN_NAME),,$(error give RUN_NAME, the run that $(RUN_OUT) holds))
+	python3 scripts/datasheet_plots.py $(RUN_OUT) --run "$(RUN_NAME)" --table
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of the specification's ranges,
