@@ -1,11 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_MODELS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 LOGIC := build/logic
 
-.PHONY: all setup channel test logic logic-test logic-bench clean-logic layout layout-png crossings
+.PHONY: all setup channel test logic logic-test logic-bench logic-table clean-logic logic-flow flow-bench layout layout-png crossings datasheet-plots
 
 all: logic layout
 
@@ -65,21 +67,31 @@ $(LOGIC)/logic_xspice.sp: $(LOGIC)/channel_logic.json scripts/logic_xspice.py sc
 	python3 scripts/logic_xspice.py $< $@ --liberty $(KIT_LIBERTY)
 
 # TESTBENCH
-# The same bench runs on the RTL and on the synthesised netlist.
-$(LOGIC)/tb_rtl.vvp: $(RTL) tests/logic/channel_logic_tb.sv
+# The same bench runs on the RTL and on the synthesised netlist. Its stand-in
+# channel takes its tables from channel_model.svh, which is committed.
+TB := tests/logic/channel_logic_tb.sv
+TB_MODEL := tests/logic/channel_model.svh
+
+$(LOGIC)/tb_rtl.vvp: $(RTL) $(TB) $(TB_MODEL)
 	mkdir -p $(LOGIC)
-	iverilog -g2012 -o $@ -s channel_logic_tb $^ $(CELL_MODELS) 2> $(LOGIC)/tb_rtl.iverilog.log \
+	iverilog -g2012 -I tests/logic -o $@ -s channel_logic_tb $(RTL) $(TB) $(CELL_MODELS) 2> $(LOGIC)/tb_rtl.iverilog.log \
 	  || { cat $(LOGIC)/tb_rtl.iverilog.log; false; }
 
-$(LOGIC)/tb_gate.vvp: $(LOGIC)/channel_logic.v tests/logic/channel_logic_tb.sv
-	iverilog -g2012 -o $@ -s channel_logic_tb $(CELL_MODELS) $^ 2> $(LOGIC)/tb_gate.iverilog.log \
+$(LOGIC)/tb_gate.vvp: $(LOGIC)/channel_logic.v $(TB) $(TB_MODEL)
+	iverilog -g2012 -I tests/logic -o $@ -s channel_logic_tb $(CELL_MODELS) $(LOGIC)/channel_logic.v $(TB) 2> $(LOGIC)/tb_gate.iverilog.log \
 	  || { cat $(LOGIC)/tb_gate.iverilog.log; false; }
+
+# Tables of the stand-in channel from a record of the channel model, for
+# example make logic-table MODEL_JSON=build/signoff/NAME/spec/model/tt/model.json.
+logic-table:
+	@test -n "$(MODEL_JSON)" || { echo "make logic-table MODEL_JSON=<the model's model.json>"; false; }
+	python3 -m bronze_spot.logic_table $(MODEL_JSON) $(TB_MODEL)
 
 logic-test: $(LOGIC)/tb_rtl.vvp $(LOGIC)/tb_gate.vvp
 	for view in rtl gate; do \
 	  echo "channel_logic_tb on the $$view view"; \
 	  vvp -n $(LOGIC)/tb_$$view.vvp > $(LOGIC)/tb_$$view.log || exit 1; \
-	  grep -E '^(case|FAIL|UNKNOWN|failures|reset_unknowns)' $(LOGIC)/tb_$$view.log; \
+	  grep -E '^(case|FAIL|UNKNOWN|model|failures|reset_unknowns)' $(LOGIC)/tb_$$view.log; \
 	  grep -q '^failures = 0$$' $(LOGIC)/tb_$$view.log || exit 1; \
 	  grep -q '^reset_unknowns = 0$$' $(LOGIC)/tb_$$view.log || exit 1; \
 	done
@@ -91,6 +103,26 @@ logic-bench: $(LOGIC)/tb_rtl.vvp $(LOGIC)/tb_gate.vvp
 
 clean-logic:
 	rm -rf $(LOGIC)
+
+# PLACE AND ROUTE
+# The stock ORFS flow on rtl/, then OpenSTA at its slow and fast corners. Under
+# signoff the work goes to the run's own folder.
+FLOW_WORK = $(or $(SIGNOFF_DIR),build/flow)
+
+logic-flow:
+	scripts/logic_flow.sh $(FLOW_WORK)
+
+flow-bench: logic-flow
+	python3 -m bronze_spot.flow_report $(FLOW_WORK)
+
+# DATASHEET
+# The plots in doc/plots/ and the results table, from the out folder of one whole
+# sign-off run. RUN_NAME names that run in each plot (RUN_NAME="CI run on 82e6836").
+RUN_OUT ?= build/signoff/bronze_spot
+
+datasheet-plots: setup
+	$(if $(RUN_NAME),,$(error give RUN_NAME, the run that $(RUN_OUT) holds))
+	python3 scripts/datasheet_plots.py $(RUN_OUT) --run "$(RUN_NAME)" --table
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of the specification's ranges,
