@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
 CHECK_CODES = (3, 16)
-CHECK_BACKGROUNDS = (1.3, 1.5, 1.85, 2.2)
+CHECK_BACKGROUNDS = tuple(round(1.3 + 0.05 * step, 3) for step in range(19))
 TABLE_BACKGROUNDS = tuple(round(1.3 + 0.1 * step, 2) for step in range(12))
 SIGMA_BACKGROUNDS = (1.3, 1.5, 1.85, 2.2)
 RAMP_STEP = 0.005
@@ -105,9 +105,9 @@ def transistor_deck(header, netlist):
         "setplot const",
     ]
     for code in CHECK_CODES:
-        span = 0.012 * code + 0.05
+        span = 0.012 * code + 0.12
         control += code_lines(code) + [
-            f"dc Vramp 0 {span:.3f} {RAMP_STEP} Vbg 1.3 2.2 0.05",
+            f"dc Vramp 0 {span:.3f} {RAMP_STEP} Vbg {CHECK_BACKGROUNDS[0]} {CHECK_BACKGROUNDS[-1]} 0.05",
             "let surplus = i(vcopy) + i(vunit)",
             "let background = v(bg)",
             f"wrdata switch{code}.dat background surplus",
@@ -420,11 +420,10 @@ def run(folder, header, netlist):
         return ngspice(folder, name, deck(title, header, netlist, parts[0], parts[1], sparse))
 
     # Transistor switching points, and the levels that the block runs hold
-    backgrounds = tuple(round(1.3 + 0.05 * step, 3) for step in range(19))
     log = write("switch", "* model: pixel 0's switching point on transistors", transistor_deck(header, netlist))
     solver_of(log, "switch", "KLU")
     levels = read_levels(folder / "levels.dat")
-    transistor = {code: switching_points(folder / f"switch{code}.dat", backgrounds) for code in CHECK_CODES}
+    transistor = {code: switching_points(folder / f"switch{code}.dat", CHECK_BACKGROUNDS) for code in CHECK_CODES}
 
     # Block runs
     log = write("vtoi", "* model: vtoi transfer and mirror copies", vtoi_deck(levels))
@@ -522,9 +521,8 @@ def write_records(folder, result, corner):
         "corner": corner,
         "source": f"model, parameters from block runs at {corner}",
         "backgrounds_v": list(TABLE_BACKGROUNDS),
-        "epsilon_mv": [[round(filter_.epsilon(background, code) * 1e3, 4) if code else
-                        round(filter_.epsilon(background, code) * 1e3, 4)
-                        for background in TABLE_BACKGROUNDS] for code in range(model.CODES)],
+        "epsilon_mv": [[round(filter_.epsilon(background, code) * 1e3, 4) for background in TABLE_BACKGROUNDS]
+                       for code in range(model.CODES)],
         "threshold_sigma_mv": [round(result["sigma_table"][background]["all"] * 1e3, 4)
                                for background in TABLE_BACKGROUNDS],
         "comparator_noise_mv": round(result["noise"][0] * 1e3, 4),
