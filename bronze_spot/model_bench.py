@@ -516,16 +516,20 @@ def write_records(folder, result, corner):
         for background, code, modelled, measured in result["rows"]:
             writer.writerow([f"{background:.3f}", code, f"{(modelled - background) * 1e3:.3f}",
                              f"{(measured - background) * 1e3:.3f}"])
+    # Against the row average, as the epsilon bench measures it: a pixel at V_0 among seven
+    # at V_b stands (V_0 - V_b) 7/8 above the mean.
+    share = (model.PIXELS - 1) / model.PIXELS
     filter_ = result["filter"]
     record = {
         "corner": corner,
         "source": f"model, parameters from block runs at {corner}",
+        "reference": "epsilon and threshold error are measured from the row average",
         "backgrounds_v": list(TABLE_BACKGROUNDS),
-        "epsilon_mv": [[round(filter_.epsilon(background, code) * 1e3, 4) for background in TABLE_BACKGROUNDS]
+        "epsilon_mv": [[round(share * filter_.epsilon(background, code) * 1e3, 4) for background in TABLE_BACKGROUNDS]
                        for code in range(model.CODES)],
-        "threshold_sigma_mv": [round(result["sigma_table"][background]["all"] * 1e3, 4)
+        "threshold_sigma_mv": [round(share * result["sigma_table"][background]["all"] * 1e3, 4)
                                for background in TABLE_BACKGROUNDS],
-        "comparator_noise_mv": round(result["noise"][0] * 1e3, 4),
+        "comparator_noise_mv": round(share * result["noise"][0] * 1e3, 4),
         "wta_offset_sigma_mv": round(result["wta_offset"] * 1e3, 4),
         "wta_noise_mv": round(result["wta_noise"] * 1e3, 4),
     }
@@ -576,6 +580,7 @@ def main():
     print(f"switch_error_mv = {abs(worst[2] - worst[3]) * 1e3:.3f}")
     print(f"false_object_rate = {result['rate']:.3g}")
     print(f"false_object_rows = {ROWS}")
+    print(f"false_object_count = {round(result['rate'] * ROWS)}")
     print(f"wta_lead_mv = {result['lead'] * 1e3:.2f}")
     print(f"noise_estimate_mv = {max(result['noise']) * 1e3:.4f}")
     return 0

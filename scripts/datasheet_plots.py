@@ -112,8 +112,8 @@ def plot_model(curves, path, run, source):
         axis.scatter([point["transistor_mv"] for point in points], [point["model_mv"] for point in points],
                      color=colour, marker=marker, s=24, zorder=3, label=corner)
     axis.set_xlim(low, high)
-    axis.set_xlabel("switching point on transistors (mV)")
-    axis.set_ylabel("switching point from the model (mV)")
+    axis.set_xlabel("switching point above the background, transistors (mV)")
+    axis.set_ylabel("switching point above the background, model (mV)")
     axis.set_title("Filter switching point, model against transistors", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
