@@ -85,10 +85,10 @@ The datasheet in doc/ takes its plots and results table from one whole sign-off 
 | circuits/ | one SPICE subcircuit a block, and channel.sp, the analog top with its filter row |
 | rtl/ | the calibration logic in SystemVerilog |
 | benches/ | ngspice decks, one a locked row's figure |
-| bronze_spot/ | measurement code that turns a bench's record into figures, and the clamp bench, which writes and runs its own decks |
+| bronze_spot/ | measurement code that turns a bench's record into figures, the model of the filter and the WTA, and the clamp and model benches, which write and run their own decks |
 | flow/ | the logic's ORFS configuration, its SDC and the timing script of the routed block |
 | scripts/ | synthesis, the logic's transistor-level and XSPICE netlists, the place-and-route run, the slice layout and its picture, and the datasheet's plots |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the logic testbench, test cases and planted faults |
-| doc/ | the datasheet and its plots, the logic and its path in the long benches, the slice layout, the design review table, the crossings, design failures and CPU times |
+| doc/ | the datasheet and its plots, the model, the logic, its place and route and its path in the long benches, the slice layout, the design review table, the crossings, design failures and CPU times |
