@@ -1,13 +1,11 @@
 """Phase margin of the comparator's node clamp, with the loop opened at the follower gates."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from bronze_spot.command import environment, ngspice
 from bronze_spot.measure import MeasureError, read_table
 
 COMPARATOR = Path("circuits/comparator.sp")
@@ -33,9 +31,6 @@ AMMETERS = (
     "Vsense_n vdda follower_drain_n 0",
     "Vsense_p follower_drain_p 0 0",
 )
-FAILURES = re.compile(r"^\s*error\b|aborted|transient op started|timestep too small|no such", re.I)
-
-
 # NETLIST
 
 def logical_lines(text):
@@ -403,26 +398,6 @@ def operating_guesses(table, nets, targets_na):
 
 
 # RUN
-
-def ngspice(folder, name, text):
-    """Run one deck in batch; a non-zero exit or a failure in its log is an error."""
-    deck_path = Path(folder) / f"{name}.sp"
-    log_path = Path(folder) / f"{name}.log"
-    deck_path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    failures = [line.strip() for line in (log + "\n" + result.stdout).splitlines() if FAILURES.search(line)]
-    if result.returncode != 0 or failures:
-        raise MeasureError(f"{deck_path}: ngspice exit {result.returncode}; " + "; ".join(failures[:3]))
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run the bench through signoff")
-    return value
-
 
 def measure(folder, header, netlist, comparator_text, switch_text):
     # The comparator and its gating switch are drawn inside the slice, so the

@@ -10,8 +10,11 @@ class MeasureError(Exception):
     """A waveform that cannot give a figure."""
 
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+def read_table(path, increasing=True):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale.
+
+    A nested sweep's scale restarts at each outer step, so it is read with increasing=False.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -31,7 +34,7 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: value not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    if increasing and np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return {name: data[:, index] for index, name in enumerate(names)}
 

@@ -4,14 +4,13 @@ import csv
 import json
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from bronze_spot import model
+from bronze_spot.command import environment, ngspice
 from bronze_spot.measure import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,10 +37,6 @@ SENSE_OHMS = 10e6
 SINK_FRACTION = 2.2 / 8
 RUNNER_UPS = 7
 WINNER_AMPS = 1.1e-6
-
-FAILURES = re.compile(r"^\s*error\b|aborted|transient op started|timestep too small|no such|"
-                      r"unknown subckt|could not find", re.I)
-
 
 # DECKS
 
@@ -245,19 +240,6 @@ def wta_deck():
 
 # RUN
 
-def ngspice(folder, name, text):
-    deck_path = Path(folder) / f"{name}.sp"
-    log_path = Path(folder) / f"{name}.log"
-    deck_path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    failures = [line.strip() for line in (log + "\n" + result.stdout).splitlines() if FAILURES.search(line)]
-    if result.returncode != 0 or failures:
-        raise MeasureError(f"{deck_path}: ngspice exit {result.returncode}; " + "; ".join(failures[:3]))
-    return log
-
-
 def solver_of(log, name, wanted):
     if f"Using {wanted}" not in log:
         raise MeasureError(f"the {name} deck did not factor with {wanted}")
@@ -292,7 +274,7 @@ def switching_points(path, backgrounds):
     Each background is one block of the ramp, in which the copy's surplus over the unit must
     rise through zero exactly once; the crossing is interpolated linearly.
     """
-    table = read_table_nested(path)
+    table = read_table(path, increasing=False)
     background = table["background"]
     ramp = table["v-sweep"]
     surplus = table["surplus"]
@@ -310,30 +292,6 @@ def switching_points(path, backgrounds):
         offset = float(np.interp(0.0, part, ramp[indices]))
         points[round(level, 3)] = level + offset
     return points
-
-
-def read_table_nested(path):
-    """Columns of a wrdata file whose scale restarts, as a nested DC sweep writes it."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: no data")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} fields, {len(names)} names")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: value not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def read_average(folder):
@@ -403,13 +361,6 @@ def kit_mismatch():
 
 
 # BENCH
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run the bench through signoff")
-    return value
-
 
 def run(folder, header, netlist):
     folder = Path(folder)

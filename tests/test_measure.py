@@ -49,6 +49,12 @@ class ReadTable(unittest.TestCase):
         with self.assertRaises(MeasureError):
             read_table(write("time v(a)\n1e-9 1\n0 1\n"))
 
+    def test_nested_sweep_restarts_its_scale(self):
+        table = read_table(write("v-sweep v(a)\n0 1\n0.1 2\n0 3\n0.1 4\n"), increasing=False)
+        self.assertEqual(list(table["v(a)"]), [1, 2, 3, 4])
+        with self.assertRaises(MeasureError):
+            read_table(write("v-sweep v(a)\n0 1\n0.1 nan\n"), increasing=False)
+
     def test_empty(self):
         with self.assertRaises(MeasureError):
             read_table(write("time v(a)\n"))
