@@ -118,7 +118,7 @@ Other figures of the same run:
 
 ## Curves
 
-All three plots come from the same CI run, on the extracted slice. They are drawn by `make datasheet-plots`.
+The plots come from the same CI run, on the extracted slice, and are drawn by `make datasheet-plots`.
 
 ![epsilon against background](plots/epsilon.png)
 
@@ -132,14 +132,35 @@ The winner is held at the input level and the seven runner-ups equal at that lev
 
 The delay runs from the start of the 20 ns input edge until every winner line and no_object hold the new row's decision. The change from a high background to a background-only row is the slowest at every corner. The comparator nodes of the pixels that passed are then released by a net current of about epsilon, which is least at slow_cold.
 
-A plot of the model against the transistors on the filter switching point will be added from the model bench's records once that bench exists.
+![model against transistors](plots/model_switch_point.png)
+
+The model bench compares pixel 0's switching point from the model with the one on transistors at codes 3 and 16, backgrounds 1.3 to 2.2 V in 50 mV steps, at each corner. The model's parameters come from block runs at the same corner.
+
+## Model
+
+The Python model (see the model note in doc/) builds each pixel's switching point from block runs of vtoi, average and eps_dac, and adds the mismatch of every device that sets the threshold with the kit's Pelgrom coefficients. These figures come from the model bench at each corner (`signoff sim signoff/bronze_spot.toml model --corner C --samples 0`, slices extracted and other blocks schematic):
+
+| Figure | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| threshold error at code 3, one sigma, 1.3 V / 2.2 V background | 17.1 / 26.5 mV | 17.8 / 28.9 mV | 16.3 / 24.3 mV | model |
+| input-referred noise at the comparator node, 100 Hz to 1.59 MHz | 0.57 mV rms | 0.54 mV rms | 0.59 mV rms | estimate from .noise |
+| false objects on dark frames after calibration, 100,000 rows | 0 | 0 | 0 | model |
+| WTA offset, one sigma | 1.19 mV | 1.14 mV | 1.15 mV | model |
+| WTA lead over seven runner-ups with 3 sigma of offset | 37.1 mV | 30.2 mV | 42.9 mV | model |
+
+The unit NMOS of the average block set most of the threshold error, then the PMOS copies. The error grows with the signal current while epsilon falls with the background, which is why a uniform bright background can give a false object with mismatch (see Limits below).
+
+## Logic place and route
+
+The calibration logic goes through the kit's stock OpenROAD flow (see the place-and-route note in doc/). The block has 241 cells in a die 113 um square. Routing and timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate are given in the results table. The flow's make lvs checks nothing on this platform, so the routed block has no LVS here.
 
 ## Limits of what was simulated
 
-- Transient runs in ngspice are noiseless, and ngspice has no periodic noise analysis. Comparator noise will be an estimate from .noise, given by the model, which is not built yet. No noise figure is stated here.
+- Transient runs in ngspice are noiseless, and ngspice has no periodic noise analysis. The noise figure above is an estimate from .noise at the comparator node's operating point, integrated through one pole, and the WTA's noise is estimated from its input device's shot noise.
 - Only the three corners above are in CI. Each block's shortest bench was also run where process, supplies and temperature move apart, outside CI, and the crossings record gives those runs, among them epsilon at the code in use against vdda.
 - A uniform background gives no_object without mismatch (the background-only row at every corner) and on a dark frame with mismatch. With mismatch it holds only up to a uniform limit that is not measured yet. At a 2.2 V background one or two background pixels passed beside the object in 9 of the 15 calibration runs (tt 3, slow_cold 4, fast_hot 2), which the object rows do not count.
-- The model rows (switching point and false-object rate) and the flow rows (routing and slack of the logic) are pending, so the logic has no timing sign-off yet.
-- Epsilon and the winner lead are DC figures. The epsilon bench holds pixel 0's copy and unit outputs at the comparator's balance level, and the wta bench sweeps the runner-ups with one transient run a sample.
+- The model's mismatch spread has not been compared with a transistor run of many samples. The calibration bench's codes in use lie within the model's distribution.
+- The routed logic's netlist comes from the flow's own synthesis, and the benches simulate the netlist of the project's synthesis script. The routed block has no LVS.
+- Epsilon and the winner lead are DC figures. The epsilon bench holds pixel 0's copy and unit outputs at the comparator's balance level, and the wta bench runs its 72 cases as one nested DC sweep a sample.
 - Mismatch is covered by fixed-seed samples, five a corner for calibration and eight for the winner lead, which bound no yield figure.
 - The logic runs as XSPICE primitives bridged at its ports in the long benches and at transistor level in the supply and power-down benches. Its XSPICE delays come from the kit's typical Liberty at every corner.
