@@ -475,6 +475,7 @@ def write_records(folder, result, corner):
         "corner": corner,
         "source": f"model, parameters from block runs at {corner}",
         "reference": "epsilon and threshold error are measured from the row average",
+        "noise": "comparator noise is an estimate from .noise, WTA noise from the input device's shot noise",
         "backgrounds_v": list(TABLE_BACKGROUNDS),
         "epsilon_mv": [[round(share * filter_.epsilon(background, code) * 1e3, 4) for background in TABLE_BACKGROUNDS]
                        for code in range(model.CODES)],
