@@ -17,7 +17,7 @@ WHERE = re.compile(r"^(\S+)(?: sample ([0-9]+))?$")
 MODEL_COLUMNS = ("background_v", "code", "model_mv", "transistor_mv")
 
 # Command benches write no cells of their own, so their source is known by name.
-COMMAND_SOURCES = {"logic": "RTL and gate netlist", "model": "model"}
+COMMAND_SOURCES = {"logic": "RTL and gate netlist", "model": "model and extracted slice", "flow": "routed logic"}
 
 
 # RUN FOLDERS

@@ -14,7 +14,7 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone with an empty HOME (2026-12-24, `signoff run signoff/bronze_spot.toml`, verdict SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/slice.toml`, SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 19.9 minutes and its sign-off runs 151.5 CPU minutes, and a second run of the same benches 22.3 minutes and 169.1 CPU minutes with the same figures (see the CPU time note in doc/).
+The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone of commit 573bc59 with an empty HOME (2026-12-24, `signoff run signoff/bronze_spot.toml` and `signoff run signoff/slice.toml`, both SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 29.75 minutes and its benches 216.7 CPU minutes, on a run in which every bench ran 40 to 55 % slower than in the two whole runs before (see the CPU time note in doc/). The datasheet in doc/ gives the same results with their curves.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -34,8 +34,11 @@ The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn
 | power-down current | at most 2 uA | 1.456 uA | fast_hot | extracted slice | met |
 | slice decision delay (own row of signoff/slice.toml) | at most 100 ns | 63.6 ns | fast_hot | extracted slice | met |
 | logic testbench failures, unknowns after reset | 0, 0 | 0, 0 | RTL and gate views | RTL and gate netlist | met |
-| model switching point, false-object rate | at most 10 mV, 1e-3 | | | | model not built |
-| logic routing and slack, slow and fast | 0, at least 0 ns, at least 0 ns | 0, 0.369 ns, 0.128 ns | hold at both corners | routed logic, extracted | met in the flow bench's own run, not yet in a whole run (see the note on the logic's place and route) |
+| model against transistors on the switching point | at most 10 mV | 0.061 mV | slow_cold | model and extracted slice | met; 38 points a corner, codes 3 and 16, 1.3 to 2.2 V |
+| false objects on dark frames after calibration, model | at most 1e-3 (stretch) | 0 in 100,000 rows | every corner | model | met (stretch); input-referred noise 0.54 to 0.59 mV rms, an estimate from .noise |
+| logic routing and slack, slow and fast | 0, at least 0 ns, at least 0 ns | 0, 0.369 ns, 0.128 ns | hold at both corners | routed logic | met (see the note on the logic's place and route) |
+
+The background-only row gives no_object at every corner without mismatch, and the dark frame with mismatch. With mismatch a uniform bright background can give a false object, because a pixel's threshold error grows with its signal current (one sigma of 24 to 29 mV at 2.2 V in the model, against 16 to 18 mV on the dark frame) while epsilon falls with the background. The uniform limit is not measured yet.
 
 The crossings record in doc/ gives the runs outside the sign-off corners, among them epsilon at the code in use against vdda.
 

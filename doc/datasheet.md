@@ -79,23 +79,23 @@ After cal_done the decisions are continuous in time, and a new row is decided wi
 
 ## Results
 
-The table comes from the CI run on commit 82e6836 (2026-12-24), `signoff run signoff/bronze_spot.toml` on a clean clone, verdict SIGNOFF OPEN with only the pending rows open. Each figure is the worst over the corners and the mismatch samples (five a corner for the calibration rows, eight for the winner rows). The source column names the netlist. Every bench that holds slices simulates them extracted from the layout with their capacitance, while the other blocks are schematics with the kit's wire loads. signoff's own table says "on the schematic" for all of them because the other blocks are schematics. The table is printed by `make datasheet-plots RUN_OUT=FOLDER RUN_NAME="CI run on COMMIT"` with the plots.
+The table comes from the CI run on commit 573bc59 (2026-12-24), `signoff run signoff/bronze_spot.toml` on a clean clone with an empty HOME, verdict SIGNOFF PASS. Each figure is the worst over the corners and the mismatch samples (five a corner for the calibration rows, eight for the winner rows). The source column names the netlist. Every bench that holds slices simulates them extracted from the layout with their capacitance, while the other blocks are schematics with the kit's wire loads. signoff's own table says "on the schematic" for all of them because the other blocks are schematics. The model rows compare the model, built from schematic block runs, with the filter row on extracted slices, and the flow rows come from the routed logic. The table is printed by `make datasheet-plots RUN_OUT=FOLDER RUN_NAME="CI run on COMMIT"` with the plots.
 
 | Row | What | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | epsilon_adaptation | epsilon at a 1.5 V background over epsilon at 2.2 V, least over the trim codes measured | at least 1.5 | 1.711 | fast_hot | extracted slice | met |
 | supply_current | current from both supplies with mid-scale inputs | at most 500 uA | 275.1 uA | tt | extracted slice | met |
-| flow_routing | router violations of the logic block | at most 0 |  |  |  | not measured, the logic's place-and-route flow is not built yet |
-| flow_slack_slow | worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns |  |  |  | not measured, the logic's place-and-route flow is not built yet |
-| flow_slack_fast | worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns |  |  |  | not measured, the logic's place-and-route flow is not built yet |
+| flow_routing | router violations of the logic block | at most 0 | 0 | tt | routed logic | met |
+| flow_slack_slow | worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | 0.369 ns | tt | routed logic | met |
+| flow_slack_fast | worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | 0.128 ns | tt | routed logic | met |
 | dark_no_object | no-object flag on a dark frame after calibration, with mismatch | at least 1 | 1 | every sample | extracted slice | met |
 | object_passes_1p5 | positions whose object 150 mV above the other seven passes the filter at a 1.5 V background, with mismatch | at least 8 | 8 | every sample | extracted slice | met |
 | object_passes_2p2 | positions whose object 150 mV above the other seven passes the filter at a 2.2 V background, with mismatch | at least 8 | 8 | every sample | extracted slice | met |
 | powerdown_current | current from both supplies in power-down | at most 2 uA | 1.456 uA | fast_hot | extracted slice | met |
 | winner_resolution | least lead over seven equal runner-ups that gives the correct winner, 1.3 to 2.4 V, with mismatch | at most 60 mV | 48 mV | fast_hot sample 1 and 2 more | extracted slice | met |
 | winner_resolution_stretch | the same lead against the stretch resolution | at most 40 mV | 48 mV | fast_hot sample 1 and 2 more | extracted slice | missed (stretch) |
-| model_switch_point | model against transistors on the filter switching point | at most 10 mV |  |  |  | not measured, the Python model is not built yet |
-| false_object_rate | model-predicted false objects per row on dark frames | at most 0.001 |  |  |  | not measured (stretch) |
+| model_switch_point | model against transistors on the filter switching point | at most 10 mV | 0.061 mV | slow_cold | model and extracted slice | met |
+| false_object_rate | model-predicted false objects per row on dark frames | at most 0.001 | 0 | every corner | model and extracted slice | met (stretch) |
 | decision_delay | input step to a valid winner output, worst over the row changes | at most 500 ns | 480 ns | slow_cold | extracted slice | met |
 | main_function_typical | low-background, high-background and background-only rows decided correctly after calibration | at least 3 | 3 | tt | extracted slice | met |
 | main_function | low-background, high-background and background-only rows decided correctly after calibration | at least 3 | 3 | every corner | extracted slice | met |
@@ -107,7 +107,7 @@ The table comes from the CI run on commit 82e6836 (2026-12-24), `signoff run sig
 | tie_rows | a tie of two passing pixels and a spot saturated over five pixels, each giving the leftmost as the one winner | at least 2 | 2 | every corner | extracted slice | met |
 | bright_spot | a 2.4 V spot on a dark row, its comparator node and both mirror outputs at the top of their range, is the winner | at least 1 | 1 | every corner | extracted slice | met |
 
-The drawn slice has a sign-off configuration of its own, with DRC, LVS, extraction and the slice decision delay (at most 100 ns). Its results are not part of this table.
+The drawn slice has a sign-off configuration of its own, with DRC, LVS, extraction and the slice decision delay (at most 100 ns). In the same CI run it passed DRC and LVS, and its decision delay was 59.7 ns at tt, 55.3 ns at slow_cold and 63.6 ns at fast_hot on the extracted layout, verdict SIGNOFF PASS.
 
 Other figures of the same run:
 
@@ -138,7 +138,7 @@ The model bench compares pixel 0's switching point from the model with the one o
 
 ## Model
 
-The Python model (see the model note in doc/) builds each pixel's switching point from block runs of vtoi, average and eps_dac, and adds the mismatch of every device that sets the threshold with the kit's Pelgrom coefficients. These figures come from the model bench at each corner (`signoff sim signoff/bronze_spot.toml model --corner C --samples 0`, slices extracted and other blocks schematic):
+The Python model (see the model note in doc/) builds each pixel's switching point from block runs of vtoi, average and eps_dac, and adds the mismatch of every device that sets the threshold with the kit's Pelgrom coefficients. These figures come from the model bench of the same CI run (slices extracted in its transistor decks, other blocks schematic), and `signoff sim signoff/bronze_spot.toml model --corner C --samples 0` gave the same at each corner:
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|

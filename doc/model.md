@@ -42,7 +42,7 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ## Results
 
-From `signoff sim signoff/bronze_spot.toml model --corner C --samples 0` at each corner on the build with the drawn slice (slices extracted, other blocks schematic).
+From the model bench of the CI run on commit 573bc59 (2026-12-24), and the same from `signoff sim signoff/bronze_spot.toml model --corner C --samples 0` at each corner (slices extracted in the transistor decks, other blocks schematic).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
