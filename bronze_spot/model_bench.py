@@ -37,6 +37,8 @@ SENSE_OHMS = 10e6
 SINK_FRACTION = 2.2 / 8
 RUNNER_UPS = 7
 WINNER_AMPS = 1.1e-6
+# gm/I is read with cell 0 this far ahead of seven equal cells, near the lead that the bench needs
+WTA_LEAD = 0.03
 
 # DECKS
 
@@ -181,7 +183,7 @@ def average_deck(levels, sums, replica_ratio):
     return body, control
 
 
-def noise_deck(background, point, hold):
+def noise_deck(background, point, hold, record):
     """Pixel 0 at its switching point, its node sensed through a large resistor to the hold level.
 
     The other pixels' outputs go to one source at the hold level, so no balanced node is left to float.
@@ -197,7 +199,7 @@ def noise_deck(background, point, hold):
         "noise v(node0) Vramp dec 20 10 1g",
         "setplot noise1",
         "let density = inoise_spectrum",
-        "wrdata noise.dat density",
+        f"wrdata {record} density",
     ]
     return body, control
 
@@ -405,10 +407,11 @@ def run(folder, header, netlist):
     for index, background in enumerate((DARK, 2.2)):
         point = filter_.switching_point(background, model.GUARD_CODES)
         log = write(f"noise{index}", f"* model: input-referred noise of pixel 0's node at {background} V",
-                    noise_deck(background, point, levels["hold"]), sparse=True)
+                    noise_deck(background, point, levels["hold"], f"noise{index}.dat"), sparse=True)
         solver_of(log, f"noise{index}", "SPARSE")
-        noise.append(model.integrated_noise(*read_noise(folder / "noise.dat"), DECISION_POLE_HZ, FRAME_HZ))
+        noise.append(model.integrated_noise(*read_noise(folder / f"noise{index}.dat"), DECISION_POLE_HZ, FRAME_HZ))
     log = write("resistor", "* model: rppd thermal noise", resistor_noise_deck(), sparse=True)
+    solver_of(log, "resistor", "SPARSE")
     resistor_volts = read_single(folder / "resistor_op.dat")["volts"][0]
     frequency, density = read_noise(folder / "resistor_noise.dat")
     kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
@@ -431,9 +434,10 @@ def run(folder, header, netlist):
                                           noise[0], NOISE_SEED)
 
     # WTA
-    write("wta", "* model: WTA cell operating points", wta_deck())
+    log = write("wta", "* model: WTA cell operating points", wta_deck())
+    solver_of(log, "wta", "KLU")
     wta_table = read_table(folder / "wta.dat")
-    lead_index = int(np.argmin(np.abs(wta_table["v-sweep"] - 0.03)))
+    lead_index = int(np.argmin(np.abs(wta_table["v-sweep"] - WTA_LEAD)))
     slope_volts = 1 / float(wta_table["gm_xmin"][lead_index])
     wta_sizes = model.device_sizes((ROOT / "circuits/wta_cell.sp").read_text(), "wta_cell")
     nmos = lambda size: model.device_sigma(kit["nmos_delvto"], kit["nmos_factuo"], *size)
