@@ -6,7 +6,9 @@ A whole .ci/run on a clean clone of commit 573bc59 (empty HOME, 8 cores, 2026-12
 
 Every deck-based bench ran 40 to 55 % longer a run than in those runs, for the same decks, the same time points and the same figures (the epsilon runs 42 to 57 s against 27 to 37 s, supply 871 s against 602 s). The added command benches cost 5.7 CPU minutes in all. The machine's speed therefore varied between whole runs by 10 to 55 %, and at the slow end the sign-off's CPU time alone leaves under a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
 
-The table gives each bench's runs in that run, timed from the deck's writing to its last record, with eight runs sharing the 8 cores.
+A second whole .ci/run on a clean clone of commit 8cb99c8 (the same benches, with the model bench's noise records renamed and its solvers checked) took 19.6 minutes (1,174 s), exited 0 with SIGNOFF PASS for both configurations and the same values.csv, and its deck-based benches took 136.0 CPU minutes (calibration 66.9, wta 35.6, supply 9.3 at 557 s, delay 8.1, channel 6.9, powerdown 4.2, wake 3.2, epsilon 1.3, start-up 0.5), with the benches done 17.7 minutes in and the faults in 80 s.
+
+The table gives each bench's runs in the first of the two runs, timed from the deck's writing to its last record, with eight runs sharing the 8 cores.
 
 | Bench | Runs | Wall time a run (s) | CPU minutes in all | Last measurement (CPU minutes) | Notes |
 |---|---|---|---|---|---|
