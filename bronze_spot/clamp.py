@@ -31,6 +31,8 @@ AMMETERS = (
     "Vsense_n vdda follower_drain_n 0",
     "Vsense_p follower_drain_p 0 0",
 )
+
+
 # NETLIST
 
 def logical_lines(text):
