@@ -57,7 +57,7 @@ First review
      - serious
      - The code in use is the largest flagging code plus three, and object_any passes a two-flop synchroniser with 5 cycles a bit (see the second review, case 3).
      - logic testbench against the channel model (dark frames with a threshold at each of 13 codes, 6 thresholds within noise of a code, 12 offset sets) and its planted fault guard_two_codes; calibration bench dark_no_object with mismatch
-     - yes: the logic testbench passes on both views with the model's stand-in numbers, the planted guard of two codes gives 26 failures, and dark_no_object holds in every mismatch sample at tt
+     - yes: the logic testbench passes on both views with the model's tt record, the planted guard of two codes gives 14 failures, and dark_no_object holds in every mismatch sample at tt
    * - 8
      - cal_done rose with the final code, so a dark frame showed a false object while the comparators settled on it.
      - moderate

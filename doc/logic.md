@@ -119,15 +119,15 @@ runs `python3 -m bronze_spot.logic_table`, which reads and checks the record and
 | backgrounds_v | at least two backgrounds, rising, covering 1.3 to 2.4 V (12 points in the model) |
 | epsilon_mv | 32 lists, one a code, each of one value a background: nominal input-referred epsilon |
 | threshold_sigma_mv | one sigma of one pixel's threshold error from mismatch, one value a background |
-| comparator_noise_mv | rms input-referred comparator noise, from .noise |
+| comparator_noise_mv | rms input-referred comparator noise, an estimate from .noise |
 | wta_offset_sigma_mv | one sigma of one WTA cell's input offset |
-| wta_noise_mv | rms WTA noise, from .noise |
+| wta_noise_mv | rms WTA noise, an estimate from the input device's shot noise |
 
-The model is not built yet, so the committed file holds stand-in numbers, and its second line says so: epsilon 5 mV a code at 1.3 V falling linearly to 2.5 mV a code at 2.2 V with a 0.3 % bow a code, sigma 3 mV at 1.3 V rising linearly to 20 mV at 2.2 V, comparator noise 0.3 mV, WTA offset sigma 8 mV and WTA noise 0.5 mV. The file must be regenerated from the model's record once it exists.
+The committed file was generated from the model bench's record at tt (`signoff sim signoff/bronze_spot.toml model --corner tt --samples 0`, then `make logic-table MODEL_JSON=.../model.json`), and its second line names that source. Its epsilon and threshold errors are measured from the row average, as the stand-in uses them.
 
 ### Expected decisions
 
-The code in use is the largest code at which some pixel of the dark frame flags, plus three, held at 31, and cal_fail is set when code 31 still flags. A trial in which a pixel's margin lies within five sigmas of comparator noise (1.5 mV with the numbers above) may read either way, and the search may then end on either side of that code. Every other trial is exact, so the code is checked exactly unless a trial was within noise.
+The code in use is the largest code at which some pixel of the dark frame flags, plus three, held at 31, and cal_fail is set when code 31 still flags. A trial in which a pixel's margin lies within five sigmas of comparator noise (2.4 mV with the model's tt record) may read either way, and the search may then end on either side of that code. Every other trial is exact, so the code is checked exactly unless a trial was within noise.
 
 In run mode a pixel within one code of its threshold at the code in use may pass or not. Every other pixel's decision is exact. The winner must be the leftmost of the passing cells that tie with the top one, where the tie follows from the model without noise. A cell within 5 mV of the tie window's edge, or of the top, lets any such cell win, and the bench counts those rows.
 
@@ -157,18 +157,18 @@ Icarus starts every flop and latch as unknown, and on the gate netlist an output
 
 The bench prints one line per case, `pass` or `MISS` with its number of failures, then the model counts, `failures = N` and `reset_unknowns = N`. reset_unknowns counts unknown outputs in the power-up case. `make logic-test` fails unless both are 0 on both views, and bronze_spot/logic_bench.py gives the sign-off the worse view of each. A case that misses stays in the list.
 
-With the stand-in numbers both views gave the same counts (`make logic-test`):
+With the model's tt record both views gave the same counts (`make logic-test` in the CI run on 8cb99c8):
 
 | Count | Value |
 |---|---|
 | cases | 44 passed, 0 missed |
-| calibrations against the model | 37, of which 14 had a trial within noise and 2 ended one code off the noiseless result |
-| clear rows | 550, 494 with an object |
-| near-threshold rows | 124, 59 passed, 4 decided against the noiseless model |
+| calibrations against the model | 37, of which 26 had a trial within noise and 3 ended one code off the noiseless result |
+| clear rows | 550, 489 with an object |
+| near-threshold rows | 124, 62 passed, 9 decided against the noiseless model |
 | tie rows on the matched channel | 48 |
 | rows with a WTA decision within noise | 0 |
 | failures, reset_unknowns | 0, 0 |
 
 ### Planted fault
 
-tests/faults/guard_two_codes.patch sets the guard of calibration_search to two codes, as if the search ended on the smallest holding code. The [[fault]] entry guard_two_codes expects it to fail the logic_bench row. On a copy of the project with the patch applied, `make -s logic-bench` printed `failures = 26` and `reset_unknowns = 0`, with 26 of the 44 cases missed. Every calibration whose largest flagging code is 28 or less ends one code low, and fails wherever no trial was within noise.
+tests/faults/guard_two_codes.patch sets the guard of calibration_search to two codes, as if the search ended on the smallest holding code. The [[fault]] entry guard_two_codes expects it to fail the logic_bench row. On a copy of the project with the patch applied, `make -s logic-bench` printed `failures = 26` and `reset_unknowns = 0` with the first stand-in tables, and `failures = 14` and `reset_unknowns = 0` with the model's tt record. Every calibration whose largest flagging code is 28 or less ends one code low, and fails wherever no trial was within noise.
