@@ -11,7 +11,7 @@ from records import figures, write_table
 
 SUPPLY = 1.2
 STEP = 10e-9
-END = 23e-6
+END = 25.5e-6
 RELEASE = 0.52e-6
 DONE = 16.5e-6
 STEPS = [change[1] for change in delay.CHANGES]
@@ -68,7 +68,7 @@ class DelayFiguresTest(unittest.TestCase):
             self.assertEqual(before[5], after[3])
 
     def test_each_change_and_worst(self):
-        delays = [120e-9, 340e-9, 60e-9, 260e-9, 90e-9, 200e-9]
+        delays = [120e-9, 340e-9, 60e-9, 260e-9, 90e-9, 200e-9, 150e-9, 310e-9]
         values = self.run_figures(record(delays))
         for name, wait in zip(NAMES, delays):
             self.assertAlmostEqual(values[f"{name}_ns"], wait * 1e9, delta=10)
@@ -80,13 +80,13 @@ class DelayFiguresTest(unittest.TestCase):
             delays[position] = 450e-9
             with self.subTest(position=position):
                 self.assertAlmostEqual(self.run_figures(record(delays))["winner_ns"], 450, delta=10)
-        for delays, worst in (([200e-9, 60e-9, 80e-9, 70e-9, 90e-9, 100e-9], 200),
-                              ([100e-9, 90e-9, 70e-9, 80e-9, 60e-9, 200e-9], 200)):
+        for delays, worst in (([200e-9, 60e-9, 80e-9, 70e-9, 90e-9, 100e-9, 110e-9, 120e-9], 200),
+                              ([100e-9, 90e-9, 70e-9, 80e-9, 60e-9, 120e-9, 110e-9, 200e-9], 200)):
             with self.subTest(delays=delays):
                 self.assertAlmostEqual(self.run_figures(record(delays))["winner_ns"], worst, delta=10)
 
     def test_glitch_counts_until_output_stays(self):
-        table = record([100e-9] * 6)
+        table = record([100e-9] * 8)
         time = table["time"]
         late = (time > STEPS[1] + 250e-9) & (time < STEPS[1] + 300e-9)
         table["winner7"][late] = SUPPLY
@@ -94,7 +94,7 @@ class DelayFiguresTest(unittest.TestCase):
         self.assertAlmostEqual(values["low_to_high_ns"], 300, delta=10)
 
     def test_old_winner_must_fall_for_runner_up(self):
-        table = record([100e-9] * 6)
+        table = record([100e-9] * 8)
         time = table["time"]
         table["winner4"][(time >= STEPS[3]) & (time < STEPS[3] + 380e-9)] = SUPPLY
         values = self.run_figures(table)
@@ -102,11 +102,20 @@ class DelayFiguresTest(unittest.TestCase):
         self.assertAlmostEqual(values["winner_ns"], 380, delta=10)
 
     def test_no_object_must_rise_for_background_only(self):
-        table = record([100e-9] * 6)
+        table = record([100e-9] * 8)
         time = table["time"]
         table["no_object"][(time >= STEPS[5]) & (time < STEPS[5] + 600e-9)] = 0.0
         values = self.run_figures(table)
         self.assertAlmostEqual(values["high_to_background_only_ns"], 600, delta=10)
+
+    def test_bright_background_release_counts_until_no_object(self):
+        table = record([100e-9] * 8)
+        time = table["time"]
+        table["no_object"][(time >= STEPS[7]) & (time < STEPS[7] + 520e-9)] = 0.0
+        table["winner6"][(time >= STEPS[7]) & (time < STEPS[7] + 480e-9)] = SUPPLY
+        values = self.run_figures(table)
+        self.assertAlmostEqual(values["object_to_background_2p2_ns"], 520, delta=10)
+        self.assertAlmostEqual(values["winner_ns"], 520, delta=10)
 
     # FAILURES
     def test_wrong_winner_fails(self):
@@ -114,10 +123,10 @@ class DelayFiguresTest(unittest.TestCase):
             winners = list(WINNERS)
             winners[change] = wrong
             with self.subTest(change=NAMES[change]), self.assertRaises(MeasureError):
-                self.run_figures(record([100e-9] * 6, winners=winners))
+                self.run_figures(record([100e-9] * 8, winners=winners))
 
     def test_swapped_runner_up_sources_fail(self):
-        table = record([100e-9] * 6)
+        table = record([100e-9] * 8)
         time = table["time"]
         row = (time >= STEPS[3] + 20e-9) & (time < STEPS[4])
         table["p3"][row], table["p4"][row] = table["p4"][row].copy(), table["p3"][row].copy()
@@ -126,10 +135,10 @@ class DelayFiguresTest(unittest.TestCase):
 
     def test_output_already_moved_before_step_fails(self):
         with self.assertRaises(MeasureError):
-            self.run_figures(record([100e-9, -200e-9, 100e-9, 100e-9, 100e-9, 100e-9]))
+            self.run_figures(record([100e-9, -200e-9] + [100e-9] * 6))
 
     def test_missing_waveform_fails(self):
-        table = record([100e-9] * 6)
+        table = record([100e-9] * 8)
         del table["no_object"]
         with self.assertRaises(MeasureError):
             self.run_figures(table)
@@ -139,8 +148,8 @@ class DelayFiguresTest(unittest.TestCase):
             delay.run(self.folder.name, SUPPLY)
 
     def test_short_record_fails(self):
-        table = record([100e-9] * 6)
-        keep = table["time"] < 21.5e-6
+        table = record([100e-9] * 8)
+        keep = table["time"] < 23.9e-6
         with self.assertRaises(MeasureError):
             self.run_figures({name: wave[keep] for name, wave in table.items()})
 

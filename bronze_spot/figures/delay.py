@@ -1,4 +1,4 @@
-"""Input step to a valid winner output over six row changes."""
+"""Input step to a valid winner output over eight row changes."""
 
 from pathlib import Path
 
@@ -11,6 +11,8 @@ LOW_BACKGROUND = [1.30, 1.34, 1.38, 1.32, 1.80, 1.36, 1.40, 1.45]
 HIGH_BACKGROUND = [1.95, 2.00, 2.35, 2.05, 1.98, 2.02, 2.08, 2.10]
 BACKGROUND_ONLY = [1.798, 1.802] * 4
 RUNNER_UP = [1.30, 1.30, 1.30, 2.06, 2.00, 1.30, 1.30, 1.30]  # the low-background winner 60 mV behind
+OBJECT_2P2 = [2.20] * 6 + [2.35, 2.20]
+BACKGROUND_2P2 = [2.20] * 8
 EDGE = 20e-9
 
 # name, source edge start (s), row before and its winner, row after and its winner
@@ -21,6 +23,8 @@ CHANGES = [
     ("winner_to_runner_up", 20.0e-6, LOW_BACKGROUND, 4, RUNNER_UP, 3),
     ("runner_up_to_high", 21.0e-6, RUNNER_UP, 3, HIGH_BACKGROUND, 2),
     ("high_to_background_only", 22.0e-6, HIGH_BACKGROUND, 2, BACKGROUND_ONLY, None),
+    ("background_only_to_object_2p2", 23.0e-6, BACKGROUND_ONLY, None, OBJECT_2P2, 6),
+    ("object_to_background_2p2", 24.0e-6, OBJECT_2P2, 6, BACKGROUND_2P2, None),
 ]
 
 
