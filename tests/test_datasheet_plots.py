@@ -106,7 +106,8 @@ class Delay(unittest.TestCase):
         changes = datasheet.delay_changes(RUN)
         self.assertEqual(changes["slow_cold"]["background_only_to_low"], 310.0)
         self.assertEqual(changes["tt"]["high_to_background_only"], 220.0)
-        self.assertEqual(len(changes["fast_hot"]), 6)
+        self.assertEqual(changes["tt"]["object_to_background_2p2"], 160.0)
+        self.assertEqual(len(changes["fast_hot"]), 8)
 
     def test_missing_and_garbled_changes_fail(self):
         for bad in ("", "low_to_high_ns = 9O.0\n", "low_to_high_ns = nan\n", "low_to_high_ns = 90.0\nlow_to_high_ns = 95.0\n"):
