@@ -141,3 +141,10 @@ crossings: setup logic layout
 	done
 	signoff sim crossings/crossings.toml epsilon_code_in_use --corner tt --at vdd=3.0,3.3,3.6 \
 	  > build/crossings/epsilon_code_in_use.tt.log 2>&1; tail -n 5 build/crossings/epsilon_code_in_use.tt.log
+	signoff sim crossings/crossings.toml delay --corner ss_hot_low \
+	  > build/crossings/delay.ss_hot_low.log 2>&1; tail -n 3 build/crossings/delay.ss_hot_low.log
+	for corner in $(CROSSING_CORNERS) ss_hot_low tt; do \
+	  signoff sim crossings/crossings.toml release --corner $$corner \
+	    > build/crossings/release.$$corner.log 2>&1; \
+	  tail -n 2 build/crossings/release.$$corner.log; \
+	done
