@@ -1,10 +1,11 @@
 .subckt comparator node obj objb vbn pd vdda vss
 
 * FIRST STAGE
-* The trip sits two PMOS gate-source drops below vdda, near 1.5 V at tt, where both
-* mirror outputs on the node are saturated.
-XMd1 s1 s1 vdda vdda sg13_hv_pmos w=4u l=1u  $ wide diode, so amp can rise to within 0.7 V of vdda
-XMi1 amp node s1 s1 sg13_hv_pmos w=1u l=2u  $ small gate on the node, V_SG 0.9 V at 1 uA
+* The trip sits two PMOS gate-source drops below vdda, near 1.7 V at tt and 1.2 V at
+* slow_cold, inside the range of both mirror outputs. A lower trip would leave a passing
+* pixel's node further above it at slow_cold, where the PMOS follower needs amp at ground.
+XMd1 s1 s1 vdda vdda sg13_hv_pmos w=8u l=0.5u ng=2  $ low V_SG, so the trip sits high
+XMi1 amp node s1 s1 sg13_hv_pmos w=0.5u l=1u  $ small gate, light node, V_SG 0.9 V at 1 uA
 XMs1 amp vbn vss vss sg13_hv_nmos w=2u l=4u  $ one bias unit, 1 uA, pulls amp down in about 30 ns
 XMb1 s1 vbn vss vss sg13_hv_nmos w=0.3u l=4u  $ keeps the diode biased while amp sits at ground
 
@@ -13,14 +14,18 @@ XMb1 s1 vbn vss vss sg13_hv_nmos w=0.3u l=4u  $ keeps the diode biased while amp
 * stage's output swings. Near a tie both are off, so they add no offset.
 * At a few tens of nA a follower's pole on the node falls below the first stage's unity
 * gain, so a capacitor from amp to the node lets the node follow amp above that pole.
+* A release into a uniform row charges that capacitor across amp's swing with I_eps/8
+* alone, so it is no larger than the margin needs.
 XMcn vdda amp node vss sg13_hv_nmos w=2u l=0.45u  $ sources the net current once the node falls
 XMcp vss amp node vdda sg13_hv_pmos w=2u l=0.4u  $ sinks the net current once the node rises
-XCfeedback amp node cap_cmim w=2u l=2u  $ 6.3 fF gives 50 deg of clamp margin at tt and adds about 50 ns a decision at 100 nA
+XCfeedback amp node cap_cmim w=1.4u l=1.4u  $ 3.2 fF, 49 deg of clamp margin at tt with the light node
 
 * SECOND STAGE
-XMd2 s2 s2 vdda vdda sg13_hv_pmos w=4u l=1u  $ copy of XMd1, so this trip follows the first
-XMi2 sq amp s2 s2 sg13_hv_pmos w=1u l=2u  $ copy of XMi1
-XMl2 sq amp vss vss sg13_hv_nmos w=0.3u l=6u  $ weak, tens of nA with amp low
+* A bias load puts this trip two PMOS drops below vdda, like the node's, in the middle of
+* amp's swing at every corner.
+XMd2 s2 s2 vdda vdda sg13_hv_pmos w=4u l=1u  $ diode, draws only while amp is low
+XMi2 sq amp s2 s2 sg13_hv_pmos w=1u l=2u  $ its gate is part of amp's load, which the clamp margin needs
+XMl2 sq vbn vss vss sg13_hv_nmos w=2u l=2u  $ about 2 uA, so amp need not cross the whole dead band
 
 * OUTPUT INVERTERS
 XMP3 objb sq vdda vdda sg13_hv_pmos w=1u l=1u  $ long, sq stops a diode drop below vdda
@@ -38,5 +43,6 @@ XMoffn node pdb vdda vdda sg13_hv_pmos w=1u l=0.4u  $ outruns a 16 uA unit outpu
 XMoffa amp pdb vdda vdda sg13_hv_pmos w=1u l=0.4u  $ outruns the 1 uA unit while vbn falls
 XMoffs1 s1 pdb vdda vdda sg13_hv_pmos w=0.5u l=0.4u  $ diode node
 XMoffs2 s2 pdb vdda vdda sg13_hv_pmos w=0.5u l=0.4u  $ diode node
+XMoffq sq pd vss vss sg13_hv_nmos w=0.5u l=0.45u  $ the bias load is off, so sq is held low
 
 .ends comparator

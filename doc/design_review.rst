@@ -236,3 +236,9 @@ The build with the drawn slice was read and run as a whole in the same way. The 
      - The copy's output and the unit's output are held by a source each, in a row built from the channel's own filter row without slice 0.
      - the epsilon bench
      - yes: every sweep of the three corners crosses zero once in each background, as the deck checks
+   * - 33
+     - Releasing a passing pixel into a uniform 2.2 V row took 520 ns at slow_cold.
+     - serious
+     - Higher first-stage trip, lighter node, 3.2 fF feedback, biased second stage.
+     - delay bench; release crossing at code 2
+     - yes: 260 ns at slow_cold

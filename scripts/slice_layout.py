@@ -398,19 +398,23 @@ def up(x, y, track):
     via2(x, track)
 
 
-def diode(x):
-    device = Device("pmosHV", 4, 1, x, D_Y)
-    device.extend(0, -1.1, 0)
+def diode(x, w, l, ng=1):
+    """Diode PMOS with its sources on the rail below and its drain tied to the gate above."""
+    device = Device("pmosHV", w, l, x, D_Y, ng=ng)
+    for i in range(0, ng + 1, 2):
+        device.extend(i, -1.1, 0)
+    if ng > 1:
+        device.gate_bar(0, ng - 1, side=1)
     xg, yg = device.gate(0, side=1)
     xs = device.at(device.stripe_x(1), 0)[0]
-    device.extend(1, 4, 4.38)
+    device.extend(1, w / ng, w / ng + 0.38)
     hwire("m1", xg, xs, yg, 0.34)
     via1(xs - 0.29, yg)
     return xs - 0.29, yg
 
 
-up(*diode(0.62), U_S1)
-up(*diode(10.62), U_S2)
+up(*diode(0.62, 8, 0.5, ng=2), U_S1)
+up(*diode(10.62, 4, 1), U_S2)
 
 follower = Device("pmosHV", 2, 0.4, 3.3, D_Y)
 xg, yg = follower.gate(0, side=1)
@@ -492,8 +496,8 @@ via3(19.4, U_OBJB)
 F_TOP = 46.5
 
 
-def input_stage(x, source_track, gate_track, drain_track):
-    device = Device("pmosHV", 1, 2, x, F_TOP, flip=True)
+def input_stage(x, w, l, source_track, gate_track, drain_track):
+    device = Device("pmosHV", w, l, x, F_TOP, flip=True)
     box("nwell", x - 1.13, F_TOP - 1.62, x + 3.3, F_TOP + 0.62)
     box("activ", x - 0.51, F_TOP - 1, x - 0.21, F_TOP)
     for k in range(2):
@@ -504,12 +508,13 @@ def input_stage(x, source_track, gate_track, drain_track):
     xg, yg = device.gate(0, side=1)
     via1(xg, yg)
     up(xg, yg, gate_track)
-    up(*device.stripe(0, 0.7), source_track)
-    up(*device.stripe(1, 0.7), drain_track)
+    up(*device.stripe(0, min(0.7, w / 2)), source_track)
+    up(*device.stripe(1, min(0.7, w / 2)), drain_track)
 
 
-input_stage(1.71, U_S1, U_NODE, U_AMP)
-input_stage(11.71, U_S2, U_AMP, U_SQ)
+# The first stage's drain lands where the 2 um long device had it, on amp's column.
+input_stage(2.71, 0.5, 1, U_S1, U_NODE, U_AMP)
+input_stage(11.71, 1, 2, U_S2, U_AMP, U_SQ)
 
 # COMPARATOR NMOS
 # Sources face the top rail. Every other terminal drops to the channel on Metal4,
@@ -536,9 +541,13 @@ for device, track in ((sink, U_AMP), (bleed, U_S1)):
     down(*device.stripe(0, w / 2), track)
     device.strap(1, R4_Y - E_Y - device.stripe_x(1))
 
-load2 = Device("nmosHV", 0.3, 6, 11.3, E_Y, turn=90)
-down(*load2.stripe(0, 0.15), U_SQ)
-down(*load2.gate(0, side=-1), U_AMP)
+# The second stage's bias load takes vbn on Metal4 from the WTA's channel.
+load2 = Device("nmosHV", 2, 2, 12.0, E_Y, turn=90)
+down(*load2.stripe(0, 1.0), U_SQ)
+LOAD2_VBN = load2.gate(0, side=-1)
+stack(*LOAD2_VBN)
+vwire("m4", LOAD2_VBN[0], T_VBN, LOAD2_VBN[1])
+via3(LOAD2_VBN[0], T_VBN)
 load2.strap(1, R4_Y - E_Y - load2.stripe_x(1))
 
 # The NMOS follower's drain is vdda, taken down to the rail under the comparator's PMOS.
@@ -551,28 +560,37 @@ stack(7.48, E_Y + 1.5)
 vwire("m4", 7.48, R3_Y, E_Y + 1.5)
 stack(7.48, R3_Y)
 
-for x, w, gate_track, drain_track in ((8.2, 1, U_SQ, U_OBJB), (13.0, 1, U_OBJB, U_OBJ), (16.5, 0.5, U_PD, U_PDB)):
+for x, w, gate_track, drain_track in ((8.2, 1, U_SQ, U_OBJB), (13.0, 1, U_OBJB, U_OBJ)):
     device = Device("nmosHV", w, 0.45, x, E_Y + w, flip=True)
     device.extend(0, -(R4_Y - E_Y - w), 0)
     down(*device.gate(0, side=1), gate_track)
     hwire("m1", x + 0.98, x + 1.18, E_Y + w / 2, 0.2)
     down(x + 1.18, E_Y + w / 2, drain_track)
 
+# Power-down NMOS: the local inverter's pull-down and sq's hold share the vss stripe.
+pd_pair = Device("nmosHV", 1, 0.45, 16.5, E_Y + 0.5, ng=2, flip=True)
+pd_pair.extend(1, -(R4_Y - E_Y - 0.5), 0)
+pd_pair.gate_bar(0, 1, side=1)
+down(*pd_pair.gate(0, side=1), U_PD)
+hwire("m1", 16.2, 16.65, E_Y + 0.25, 0.2)
+down(16.2, E_Y + 0.25, U_PDB)
+down(*pd_pair.at(pd_pair.stripe_x(2), 0.25), U_SQ)
+
 # CLAMP FEEDBACK CAPACITOR
 # Over the comparator channel, between the Metal4 drops of the node (under the bottom
 # plate) and of amp (under the top plate's landing beside it).
-feedback = layout.create_cell("cmim", KIT, {"w": "2u", "l": "2u"})
-top.insert(db.DCellInstArray(feedback.cell_index(), db.DTrans(db.DVector(3.6, 44.5))))
+feedback = layout.create_cell("cmim", KIT, {"w": "1.4u", "l": "1.4u"})
+top.insert(db.DCellInstArray(feedback.cell_index(), db.DTrans(db.DVector(4.2, 44.8))))
 square("via4", 5.65, 45.5, 0.19)
 box("m5", 6.41, 45.09, 7.03, 45.91)
 square("via4", 6.565, 45.5, 0.19)
 square("topvia1", 6.72, 45.5, 0.42)
-box("topmetal1", 3.97, 44.68, 7.54, 46.32)
+box("topmetal1", 4.27, 44.68, 7.54, 46.32)
 
 for net, y, x0, x1 in (("obj", U_OBJ, 14.18, 16.53), ("objb", U_OBJB, 9.38, 19.4),
                        ("pdb", U_PDB, 6.23, 18.03), ("node", U_NODE, 3.05, 5.65),
-                       ("amp", U_AMP, 2.0, 13.05), ("s1", U_S1, 1.86, 17.25),
-                       ("s2", U_S2, 11.86, 18.81), ("sq", U_SQ, 8.765, 14.24)):
+                       ("amp", U_AMP, 2.0, 13.05), ("s1", U_S1, 1.36, 17.25),
+                       ("s2", U_S2, 11.86, 18.81), ("sq", U_SQ, 8.765, 18.81)):
     trunk(net, y, x0, x1)
 label("m3", "node", 3.05, U_NODE)
 label("m3", "obj", 16.0, U_OBJ)

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners move process, supply and temperature together. The crossings run each block's shortest bench once where they move apart: slow MOS at the low supply and cold, fast MOS hot at the low supplies, passives against transistors, and the two level shifters with their supplies crossed. A block that stops working or misses a row at a crossing is mended, and the case becomes a row of the sign-off configuration. A miss that is not mended stands in signoff/pending with its figure.
+The sign-off corners move process, supply and temperature together. The crossings run each block's shortest bench once where they move apart: slow MOS at the low supply and cold, fast MOS hot at the low supplies, passives against transistors, and the two level shifters with their supplies crossed. The decision delay is also run with slow MOS hot at the low supplies (ss_hot_low), where a release at a bright background is slowest. A block that stops working or misses a row at a crossing is mended, and the case becomes a row of the sign-off configuration. A miss that is not mended stands in signoff/pending with its figure.
 
 `make crossings` runs them all from crossings/crossings.toml, which uses the same blocks, options and extracted slice as the sign-off configuration, and writes each run's output to build/crossings/. None of them is part of CI. Each run below is `signoff sim crossings/crossings.toml BENCH --corner CORNER`, on the schematic except for the slice, which is extracted with its capacitance.
 
@@ -12,6 +12,7 @@ The sign-off corners move process, supply and temperature together. The crossing
 | ff_wcs_passives | ff | wcs | 3.3 | 1.2 | 27 |
 | shifter_low_high | tt | typical | 3.6 | 1.08 | 27 |
 | shifter_high_low | tt | typical | 3.0 | 1.32 | 27 |
+| ss_hot_low | ss | wcs | 3.0 | 1.08 | 85 |
 
 ## Bias start-up
 
@@ -49,53 +50,78 @@ The clamp bench opens the comparator's clamp loop at amp and gives the least pha
 
 | Corner | phase_margin_deg | At net current (nA) | Unity gain (MHz) | Result |
 |---|---|---|---|---|
-| slow_cold | 52.27 | -20 | 7.49 | pass |
-| fast_hot_low | 51.56 | 100 | 13.94 | pass |
-| ss_bcs_passives | 55.57 | -100 | 15.16 | pass |
-| ff_wcs_passives | 56.39 | 20 | 5.23 | pass |
-| shifter_low_high | 57.41 | 20 | 5.74 | pass |
-| shifter_high_low | 53.18 | -100 | 14.00 | pass |
+| slow_cold | 59.10 | -20 | 12.61 | pass |
+| fast_hot_low | 50.61 | 20 | 9.29 | pass |
+| ss_bcs_passives | 50.98 | 20 | 10.44 | pass |
+| ff_wcs_passives | 48.73 | 20 | 8.93 | pass |
+| shifter_low_high | 48.86 | 20 | 9.79 | pass |
+| shifter_high_low | 50.38 | 20 | 9.51 | pass |
 
-At ff_wcs_passives the first run found no operating point at zero net current without ngspice's transient fallback, which the bench counts as a failure. Its starting guess came from the nearest sweep point, on one side of the comparator's flip, with amp 1.5 V away from the balanced value. The bench now interpolates every net across the flip for that point, and the rows above are from runs with that change. The sign-off corners gave 50.15 degrees at tt, 52.27 at slow_cold and 54.99 at fast_hot with it (`signoff sim signoff/bronze_spot.toml clamp --corner CORNER`).
+At ff_wcs_passives the first run found no operating point at zero net current without ngspice's transient fallback, which the bench counts as a failure. Its starting guess came from the nearest sweep point, on one side of the comparator's flip, with amp 1.5 V away from the balanced value. The bench now interpolates every net across the flip for that point. The rows above are from runs of the comparator with the lighter node and the 3.2 fF feedback capacitor (see the note on the decision delay). The sign-off corners gave 49.17 degrees at tt, 59.10 at slow_cold and 50.20 at fast_hot (`signoff sim signoff/bronze_spot.toml clamp --corner CORNER`).
 
 ## Slice
 
-The slice bench steps the comparator node current of the extracted slice by +-1 uA and times obj and win to half of vdda. slice_decision_delay, the project's own row in signoff/slice.toml, takes the worse obj edge against 100 ns. The runs include the keeper that parks src while the gating switch is open, which made win rise about 20 ns faster and win fall about 11 ns slower than before it.
+The slice bench steps the comparator node current of the extracted slice by +-1 uA and times obj and win to half of vdda. slice_decision_delay, the project's own row in signoff/slice.toml, takes the worse obj edge against 100 ns. The runs are of the comparator with the lighter node and the biased second stage.
 
 | Corner | obj rise (ns) | obj fall (ns) | win rise (ns) | win fall (ns) | Result |
 |---|---|---|---|---|---|
-| slow_cold | 55.3 | 53.8 | 69.9 | 170.8 | pass |
-| fast_hot_low | 54.5 | 38.9 | 73.9 | 169.9 | pass |
-| ss_bcs_passives | 59.1 | 42.5 | 79.3 | 171.8 | pass |
-| ff_wcs_passives | 60.3 | 36.8 | 77.3 | 169.7 | pass |
-| shifter_low_high | 64.1 | 36.2 | 84.4 | 173.7 | pass |
-| shifter_high_low | 55.4 | 44.8 | 72.5 | 168.9 | pass |
+| slow_cold | 43.4 | 32.7 | 58.0 | 150.9 | pass |
+| fast_hot_low | 41.9 | 28.3 | 61.1 | 160.9 | pass |
+| ss_bcs_passives | 44.1 | 30.2 | 64.3 | 161.1 | pass |
+| ff_wcs_passives | 42.7 | 30.1 | 59.6 | 164.7 | pass |
+| shifter_low_high | 44.2 | 31.4 | 64.3 | 170.7 | pass |
+| shifter_high_low | 42.6 | 29.1 | 59.6 | 154.6 | pass |
+
+## Decision delay
+
+The delay bench runs whole, with the logic, at ss_hot_low (`signoff sim crossings/crossings.toml delay --corner ss_hot_low`, about 5 minutes). The calibration leaves code 3 there. Its slowest changes release the pixels that passed into a uniform row.
+
+| Change | First clamp (ns) | Lighter node, biased second stage (ns) |
+|---|---|---|
+| high background to background only (1.8 V) | 570 | 210 |
+| object 150 mV above 2.2 V to 2.2 V alone | 560 | 230 |
+| worst of the eight changes | 570 | 230 |
+
+benches/release.sp times the second of those releases without the logic, with code 2 held, the least code that a calibration can leave. Its release runs from the start of the input edge until the OR output falls, and it is run as `signoff sim crossings/crossings.toml release --corner CORNER`. The limit of the specification is 500 ns, from the input step to a valid winner output.
+
+| Corner | Release at code 2 (ns) | Object at code 2 (ns) | Result |
+|---|---|---|---|
+| slow_cold | 296.1 | 71.1 | pass |
+| ss_hot_low | 249.4 | 67.8 | pass |
+| tt | 160.7 | 62.1 | pass |
+| fast_hot_low | 131.5 | 55.2 | pass |
+| ss_bcs_passives | 178.2 | 57.7 | pass |
+| ff_wcs_passives | 144.5 | 66.6 | pass |
+| shifter_low_high | 137.5 | 63.5 | pass |
+| shifter_high_low | 198.9 | 60.8 | pass |
+
+With the first clamp the same release took 636 ns at slow_cold, 691 ns at ss_hot_low and 283 ns at tt. The note on the decision delay gives the cause and the fix.
 
 ## Epsilon at the code in use
 
-The epsilon transistor's gate is at vdda (pdb), so epsilon and its LSB follow the analog supply, while calibration sets the code at one supply only. benches/epsilon_code_in_use.sp holds code 3, the result of a calibration at 3.3 V at tt, and measures its switching points against backgrounds of 1.3, 1.5 and 2.2 V with the held outputs of the epsilon bench, on the same row netlist (benches/epsilon_row.inc). In each run it also measures code 3 and code 31 at 1.3 V with vdda at 3.3 V, as the reference, after taking the hold level again at 3.3 V. The dark change is the epsilon at 1.3 V less that reference, in LSB at 3.3 V (code 31 at 1.3 V over 31, 4.825 mV). The switching points are interpolated to about 0.01 mV.
+The epsilon transistor's gate is at vdda (pdb), so epsilon and its LSB follow the analog supply, while calibration sets the code at one supply only. benches/epsilon_code_in_use.sp holds code 3, the result of a calibration at 3.3 V at tt, and measures its switching points against backgrounds of 1.3, 1.5 and 2.2 V with the held outputs of the epsilon bench, on the same row netlist (benches/epsilon_row.inc). In each run it also measures code 3 and code 31 at 1.3 V with vdda at 3.3 V, as the reference, after taking the hold level again at 3.3 V. The dark change is the epsilon at 1.3 V less that reference, in LSB at 3.3 V (code 31 at 1.3 V over 31, 4.827 mV). The switching points are interpolated to about 0.01 mV.
 
-The run is `signoff sim -j 2 crossings/crossings.toml epsilon_code_in_use --corner tt --at vdd=3.0,3.3,3.6`, on the extracted slice, 45 s for the three. Every operating point converged by gmin stepping.
+The run is `signoff sim -j 2 crossings/crossings.toml epsilon_code_in_use --corner tt --at vdd=3.0,3.3,3.6`, on the extracted slice, 24 to 30 s a run. Every operating point converged by gmin stepping.
 
 | vdda (V) | Hold level (V) | Epsilon at 1.3 V (mV) | Epsilon at 1.5 V (mV) | Epsilon at 2.2 V (mV) | Dark change (LSB) |
 |---|---|---|---|---|---|
-| 3.0 | 1.229 | 12.30 | 10.09 | 4.87 | -0.84 |
-| 3.3 | 1.525 | 16.36 | 13.81 | 7.42 | 0 |
-| 3.6 | 1.819 | 20.76 | 17.90 | 10.46 | +0.91 |
+| 3.0 | 1.393 | 12.38 | 10.19 | 5.07 | -0.84 |
+| 3.3 | 1.687 | 16.43 | 13.89 | 7.59 | 0 |
+| 3.6 | 1.978 | 20.83 | 17.98 | 10.61 | +0.91 |
 
-Epsilon at the code in use moves by about a quarter for 0.3 V of vdda, so a supply that falls after calibration takes up to 0.84 LSB off the guard of three codes above the largest flagging code. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.71 (3.6 V).
+Epsilon at the code in use moves by about a quarter for 0.3 V of vdda, so a supply that falls after calibration takes up to 0.84 LSB off the guard of three codes above the largest flagging code. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.69 (3.6 V).
 
 ## Epsilon
 
-The epsilon bench holds pixel 0's copy and unit outputs at the comparator's balance level and takes the switching point where the copy's current equals the unit's, against backgrounds of 1.3, 1.5 and 2.2 V at codes 3, 4, 16 and 31. It gives epsilon_adaptation as the least ratio of epsilon at 1.5 V over 2.2 V, and also prints V_DS of the epsilon transistor and the LSB at 1.3 V. The specification's limit on the ratio is 1.5, and the plan keeps the LSB between 4 and 6 mV. The runs are `signoff sim -j 2 crossings/crossings.toml epsilon --corner slow_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives,shifter_low_high,shifter_high_low`, on the extracted slice, 108 s for the six. Every operating point converged by gmin stepping, with no transient fallback.
+The epsilon bench holds pixel 0's copy and unit outputs at the comparator's balance level and takes the switching point where the copy's current equals the unit's, against backgrounds of 1.3, 1.5 and 2.2 V at codes 3, 4, 16 and 31. It gives epsilon_adaptation as the least ratio of epsilon at 1.5 V over 2.2 V, and also prints V_DS of the epsilon transistor and the LSB at 1.3 V. The specification's limit on the ratio is 1.5, and the plan keeps the LSB between 4 and 6 mV. The runs are `signoff sim -j 3 crossings/crossings.toml epsilon --corner slow_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives,shifter_low_high,shifter_high_low`, on the extracted slice, 38 to 56 s a run. Every operating point converged by gmin stepping, with no transient fallback. The comparator with the lighter node balances about 0.15 V higher than the first clamp, and that hold level lowered each ratio by 0.03 to 0.06.
 
 | Corner | Ratio, least (code) | Epsilon at code 3, 1.5 V (mV) | LSB at 1.3 V (mV) | V_DS at 1.3 and 2.2 V (V) | Hold level (V) | Result |
 |---|---|---|---|---|---|---|
-| slow_cold | 2.165 (3) | 12.52 | 4.52 | 1.579, 1.068 | 1.093 | pass |
-| fast_hot_low | 2.011 (3) | 9.94 | 3.04 | 1.715, 1.208 | 1.341 | pass; LSB below the plan |
-| ss_bcs_passives | 1.907 (3) | 11.83 | 4.18 | 1.897, 1.390 | 1.356 | pass |
-| ff_wcs_passives | 1.811 (3) | 16.12 | 5.57 | 1.894, 1.373 | 1.682 | pass |
-| shifter_low_high | 1.711 (3) | 17.90 | 6.13 | 2.151, 1.631 | 1.819 | pass; LSB above the plan |
-| shifter_high_low | 2.070 (3) | 10.09 | 3.62 | 1.647, 1.137 | 1.229 | pass; LSB below the plan |
+| slow_cold | 2.103 (3) | 12.63 | 4.53 | 1.579, 1.068 | 1.227 | pass |
+| fast_hot_low | 1.956 (3) | 10.04 | 3.04 | 1.715, 1.208 | 1.536 | pass; LSB below the plan |
+| ss_bcs_passives | 1.875 (3) | 11.91 | 4.18 | 1.897, 1.390 | 1.516 | pass |
+| ff_wcs_passives | 1.782 (3) | 16.21 | 5.58 | 1.894, 1.373 | 1.847 | pass |
+| shifter_low_high | 1.694 (3) | 17.98 | 6.14 | 2.151, 1.631 | 1.978 | pass; LSB above the plan |
+| shifter_high_low | 2.012 (3) | 10.19 | 3.62 | 1.647, 1.137 | 1.393 | pass; LSB below the plan |
 
 Code 3 gives the least ratio at every crossing. The LSB follows vdda, because the epsilon transistor's gate is at vdda, so it leaves the plan's 4 to 6 mV at the low and high analog supply with the opposite process. No row of the specification bounds it, and calibration sets the code at the supply in use. The flip sweep of the bench before found no operating point for code 16 at 2.2 V at ss_bcs_passives. The held outputs measure that point (25.28 mV), and the note on the epsilon sweeps compares both methods there.

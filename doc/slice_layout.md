@@ -28,7 +28,7 @@ The cell is built as horizontal bands, from the bottom edge up.
 | 48.0 to 54.7 | comparator NMOS |
 | 54.95 to 55.85 | vss rail |
 
-Metal1 and poly join the fingers of a device, short Metal2 columns take each terminal to a Metal3 track of its channel, and the few nets that cross the cell (obj, objb, pd, vbn, the switch well's vdda and a vss spine that joins the three vss rails) run on Metal4. The clamp's 2 um by 2 um MIM capacitor lies over the comparator channel, with its Metal5 bottom plate on the node's Metal4 drop and its TopMetal1 top plate taken down to amp's Metal4 drop beside it.
+Metal1 and poly join the fingers of a device, short Metal2 columns take each terminal to a Metal3 track of its channel, and the few nets that cross the cell (obj, objb, pd, vbn, the switch well's vdda and a vss spine that joins the three vss rails) run on Metal4, as does vbn up to the second stage's bias load. The clamp's 1.4 um by 1.4 um MIM capacitor lies over the comparator channel, with its Metal5 bottom plate on the node's Metal4 drop and its TopMetal1 top plate taken down to amp's Metal4 drop beside it.
 
 ## Ports
 
@@ -53,19 +53,19 @@ Every port is labelled on metal in the top cell, inside the 20 um width.
 - The load, the copy and the share copy (8 um / 2 um each) are drawn as three rows of four 2 um fingers under one poly gate. Each row has two drain stripes, set as load and copy, share copy and share copy, then copy and load. The load and the copy alternate along each row and each column, and all three devices have their centroid in the middle of the block.
 - The tail, the comparison sink and the share sink (1, 2.2 and 0.8 um, all 4 um long) stand on end in one row of islands under one poly gate on vbn. No legal width divides 1 : 2.2 : 0.8, since that needs 0.2 um and the minimum is 0.3 um. We drew them as 2, 4 and 2 fingers of 0.5, 0.55 and 0.4 um, in the order share sink, sink, tail, sink, sink, tail, sink, share sink, so each has its centroid in the middle of the row. The schematic now gives the same finger counts (ng=2, 4 and 2), with every total W and L unchanged.
 - The schematic also gives ng=4 for the load and copies and ng=2 for the switch's NMOS and PMOS, as drawn, so the schematic simulations use the drawn finger widths. These are the only circuit changes.
-- The comparator's two stages lie side by side in one orientation. The diode PMOS of the two stages are 10 um apart in the PMOS band, the two input PMOS are 10 um apart in their wells, and the stage-one sink and the stage-two load both stand on end in the NMOS band.
+- The comparator's two stages lie side by side in one orientation. The diode PMOS of the two stages are 10 um apart in the PMOS band, the two input PMOS are 10 um apart in their wells, and the stage-one sink and the stage-two load both stand on end in the NMOS band. The stage-one diode is drawn as two 4 um fingers and the stage-two diode as one, since the second stage's trip need only lie inside amp's swing. The local inverter's pull-down and sq's power-down hold share one vss stripe.
 - Every vss rail sits on a substrate tie strip and every vdda rail on a well tie strip. The switch PMOS has a tie strip to vdda in its own well, and each input PMOS has a tie strip to its own source, as the schematic wants. We drew no closed guard rings, since the kit's latch-up rules (LU.a, LU.b) ask only for a tie within 20 um, and every device here is within 7.5 um of one.
 
 ## Checks
 
-`signoff run signoff/slice.toml` ended in SIGNOFF PASS, in 17 s of wall time and 41 s of CPU on this machine, with the src keeper drawn.
+`signoff run signoff/slice.toml` ended in SIGNOFF PASS, in about 20 s of wall time on this machine.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 41 devices and 10 ports match |
-| Extraction, capacitance only | 137.2 fF of wiring |
-| slice_decision_delay, at most 100 ns | 59.70 ns at tt, 55.35 ns at slow_cold, 63.61 ns at fast_hot |
+| LVS, Magic and netgen | 42 devices and 10 ports match |
+| Extraction, capacitance only | 138.8 fF of wiring |
+| slice_decision_delay, at most 100 ns | 43.40 ns at tt, 43.44 ns at slow_cold, 43.70 ns at fast_hot |
 | Planted fault sink_row_vbn_via_missing | caught by LVS |
 
 The lock check was not applicable in this worktree, which has no shared lock beside it. The project's signoff/slice.limits.toml is equal to the locked copy.
@@ -74,12 +74,12 @@ The bench, benches/slice.sp, drives the extracted slice with a net node current 
 
 | Delay (ns) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| obj rise, extracted | 59.70 | 55.35 | 63.61 |
-| obj fall, extracted | 39.60 | 53.82 | 31.98 |
-| win rise, extracted | 78.37 | 69.91 | 86.40 |
-| win fall, extracted | 170.47 | 170.84 | 176.78 |
-| obj, worse edge, schematic | 45.93 | 44.62 | 48.97 |
-| win, worse edge, schematic | 121.74 | 123.41 | 125.93 |
+| obj rise, extracted | 43.40 | 43.44 | 43.70 |
+| obj fall, extracted | 30.22 | 32.71 | 30.92 |
+| win rise, extracted | 61.94 | 57.98 | 66.25 |
+| win fall, extracted | 162.71 | 150.90 | 177.65 |
+| obj, worse edge, schematic | 30.33 | 29.91 | 30.86 |
+| win, worse edge, schematic | 113.32 | 104.99 | 124.65 |
 
 The win figures include the comparator. win falls slowly because in this bench no other cell takes the tail when the switch opens, so out falls only at the sink's current. The src keeper made win rise about 20 ns faster and win fall about 11 ns slower. A likely cause of the slower fall is the keeper's 0.15 uA, which the opened cell's copy still carries. The schematic figures are from `signoff sim signoff/slice.toml slice --schematic`.
 
@@ -89,11 +89,11 @@ The win figures include the comparator. win falls slowly because in this bench n
 
 | Net | Wiring capacitance | Largest parts |
 |---|---|---|
-| node | 6.7 fF | 2.1 fF to amp, 2.1 fF to vss, 1.2 fF to s1 |
-| vcom | 12.0 fF | 3.5 fF to out, 3.4 fF to vbn, 1.6 fF to vss |
-| obj | 7.8 fF | 2.1 fF to objb, 1.8 fF to vdda, 1.4 fF to vss |
+| node | 6.3 fF | 2.2 fF to amp, 1.9 fF to vss, 0.9 fF to s1 |
+| vcom | 12.1 fF | 3.5 fF to out, 3.5 fF to vbn, 1.5 fF to vss |
+| obj | 8.2 fF | 2.1 fF to objb, 1.8 fF to vdda, 1.0 fF to vss |
 | win | 3.5 fF | 1.4 fF to outb, 1.1 fF to out2b |
 
-The node's 2.1 fF of wiring to amp lies in parallel with the 6.3 fF feedback capacitor, so the drawn clamp loop has about a third more feedback capacitance than the schematic. vcom runs beside vbn across the whole cell, so in a channel of eight slices that coupling grows to about 28 fF.
+The node's 2.2 fF of wiring to amp lies in parallel with the 3.2 fF feedback capacitor, so the drawn clamp loop has about two thirds more feedback capacitance than the schematic, and a release at a bright background is slower on the extracted slice (see the note on the decision delay). vcom runs beside vbn across the whole cell, so in a channel of eight slices that coupling grows to about 28 fF.
 
 The extracted netlist keeps the slice's ports and flattens the inner nets, so a channel bench probes them as, for example, v(xchannel.xslice3.xcomparator_amp). The inner nets are xcomparator_amp, xcomparator_s1, xcomparator_s2, xcomparator_sq, xcomparator_pdb, xcell_diode, xcell_out, xcell_out2, xcell_outb and xcell_out2b, and the slice-level nets src and objb.

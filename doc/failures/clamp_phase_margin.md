@@ -39,3 +39,5 @@ The node now also carries the capacitor's charge as amp swings, so a decision ne
 | fast_hot | 77 ns | 122 ns | 63 ns | 93 ns |
 
 The channel, delay, wake and calibration benches must be run again with this comparator. The delay bench's worst change was 250 ns at slow_cold before it, and a calibration trial one LSB from its trip (46 nA at slow_cold) must now also charge the capacitor within its 1.4 us.
+
+The capacitor is now 1.4u by 1.4u (3.2 fF), on a node with a smaller first-stage gate, and the note on the decision delay gives that comparator's margins.

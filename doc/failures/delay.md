@@ -8,6 +8,8 @@ The delay therefore followed epsilon over the node's swing, and it would have be
 
 ## Fix: a clamp on the comparator node
 
+The sizes and trip levels in this section are those of the first clamp. The release at a bright background, at the end of this note, changed the first stage, the feedback capacitor and the second stage's load.
+
 We clamped the node's swing near the trip, so that a release moves the node by tens to a few hundred millivolts instead of 1.6 V. The first inverter gave way to a first stage and two source followers:
 - The first stage is a PMOS common-source stage with a PMOS diode in its source and a 1 uA bias unit as its load. Its trip is two gate-source drops below vdda, about 1.5 V at tt, where both mirror outputs on the node stay saturated.
 - An NMOS follower from vdda and a PMOS follower to ground have their gates on the first stage's output (amp) and their sources on the node. Once the net current has a sign, one of them carries it, and the node stops close to the trip while amp swings by about 2 V.
@@ -48,3 +50,46 @@ Every figure below is from the schematic with the circuit of attempt 3. The comm
 The delay bench now times six changes: background only to low background, low to high background, high to low background, the low-background winner (pixel 4) becoming the runner-up 60 mV behind pixel 3, that row to high background, and high background to background only. The delay figures without the clamp come from the bench's earlier three changes. At tt every epsilon figure at codes 4, 16 and 31 is the same as without the clamp. The calibration bench with mismatch used codes 7, 6, 7, 5 and 5 in its five samples.
 
 The clamp costs simulation time. The epsilon bench took 3.4 CPU minutes at tt against 1.4 without the clamp, because 5 of its 17 operating points fail gmin and source stepping and fall back to a transient operating point. The delay bench took 5.5 CPU minutes at tt, 5.6 at fast_hot and 13.1 at slow_cold for 23 us of record, and a calibration sample about 8.5 at tt. At slow_cold most of the time goes into matrix factorisation, which a plain run of the analog channel alone also shows (about 2.2 times the factorisation time without the clamp).
+
+## Release at a bright background
+
+The bench's one background-only row came at 1.8 V, after the high-background row, where epsilon is larger. The bench now also changes from an object 150 mV above a 2.2 V background (pixel 6 at 2.35 V) to that background alone. With the clamp above, that change took 520 ns at slow_cold on the extracted slice with the calibrated code 3 (`signoff sim signoff/bronze_spot.toml delay --corner slow_cold --samples 0`), and 560 ns at ss MOS, 3.0 V and 85 C with wcs passives (`signoff sim crossings/crossings.toml delay --corner ss_hot_low`), against the 500 ns limit. benches/release.sp holds code 2, the least code that a calibration can leave, and times the same release without the logic. It gave 636 ns at slow_cold, 691 ns at ss_hot_low and 283 ns at tt (`signoff sim crossings/crossings.toml release --corner CORNER`).
+
+### Cause
+
+In a uniform row the net current at every node is I_eps/8, some 30 to 45 nA at codes 2 and 3 at a 2.2 V background with slow MOS at 3.0 V. Two charges had to move with it:
+- At slow_cold the trip was 1.09 V, and the PMOS follower needed amp at ground and the node at 1.35 V to sink the passing pixel's 1.3 uA. The node then had to come back 0.26 V by itself, which took about 220 ns.
+- amp had to rise from ground to the second stage's trip near 1.3 V, and every volt of it charged the feedback capacitor (6.3 fF, and 2.1 fF of drawn wiring beside it) from the node. That took about 300 ns.
+
+### Fix
+
+- The first stage's diode is 8u/0.5u in two fingers instead of 4u/1u, and its input PMOS 0.5u/1u instead of 1u/2u. The trip rises by about 0.15 V, to 1.23 V at slow_cold, 1.69 V at tt and 2.13 V at fast_hot (the node at zero net current in the clamp bench's sweep), so the node of a passing pixel rests closer to it. In a DC sweep of the node voltage on the filter row at code 2 (a temporary deck, not kept), both mirror outputs held their current within 0.1 % from 0.85 to 2.25 V at tt, slow_cold, fast_hot and ss_hot_low, with every input at 1.3 V or at 2.4 V.
+- The feedback capacitor is 1.4u by 1.4u (3.2 fF). The clamp's margin follows the ratio of that capacitor to the node's own capacitance, and the small input gate lightened the node.
+- The second stage's load is a bias NMOS of about 2 uA on vbn instead of a weak NMOS on amp. Its trip sits two PMOS drops below vdda, like the node's, in the middle of amp's swing, so amp crosses about 1 V at slow_cold before obj falls. The stage draws only while its pixel passes. An NMOS on pd holds sq low in power-down, since the load is then off.
+
+Each attempt below is a plain ngspice run of the release with code 2 and the comparator's schematic (Sparse, from an operating point), and the clamp bench at the three corners.
+
+| Attempt | Change | Release at slow_cold | Least clamp margin |
+|---|---|---|---|
+| 0 | none | 536 ns | 50.15 deg (tt) |
+| 1 | feedback capacitor 1.4u by 1.4u | 403 ns | 43.3 deg (slow_cold) |
+| 2 | and the input PMOS 0.5u/1u, the second stage on a 2 uA bias load | 294 ns | 49.4 deg (tt) |
+| 3 | and the diode 8u/0.5u | 225 ns | 49.2 deg (tt) |
+| 4 | attempt 3 with an NMOS of 2u/1u on amp as the load | 226 ns | 48.0 deg (fast_hot) |
+
+Attempt 3 is the one drawn. In attempt 4 the load's trip fell below amp's level at fast_hot, so obj stayed low for a passing pixel in the clamp bench's sweep, and it was dropped. In the clamp bench's sweep obj changes where the net node current changes sign, at every corner, as before.
+
+### Results
+
+On the extracted slice:
+
+| Run | Before | After |
+|---|---|---|
+| delay, slow_cold, code 3, worst change | 520 ns | 260 ns |
+| delay, ss_hot_low, code 3, worst change | 570 ns | 230 ns |
+| release, code 2, slow_cold | 636 ns | 296 ns |
+| release, code 2, ss_hot_low | 691 ns | 249 ns |
+| release, code 2, tt | 283 ns | 161 ns |
+| clamp bench, least margin (schematic) | 50.15 deg | 49.17 deg |
+| slice_decision_delay, worse obj edge | 63.6 ns | 43.7 ns |
+| powerdown, fast_hot | 1.456 uA | 1.457 uA |
