@@ -4,6 +4,7 @@
 import argparse
 import io
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -81,6 +82,13 @@ def plot_leads(curves, path, run, source):
 
 
 # DECISION DELAY
+def change_label(name):
+    """A row change's name, wrapped to fit under its group of bars."""
+    words = name.replace("2p2", "2.2_V").replace("_to_", " to_").replace("_", " ")
+    before, after = words.split(" to ")
+    return "\n".join(textwrap.wrap(before, 11) + textwrap.wrap("to " + after, 11))
+
+
 def plot_delays(changes, path, run, source):
     figure, (axis,) = new_figure()
     names = list(next(iter(changes.values())))
@@ -91,7 +99,7 @@ def plot_delays(changes, path, run, source):
         axis.bar(positions, [delays[name] for name in names], width, color=colour, label=corner)
     axis.axhline(500, color="0.2", linestyle="--", linewidth=1, label="limit, 500 ns")
     axis.set_xticks(range(len(names)))
-    axis.set_xticklabels([name.replace("_to_", "\nto ").replace("_", " ") for name in names], fontsize=7)
+    axis.set_xticklabels([change_label(name) for name in names], fontsize=7)
     axis.set_ylim(0, 550)
     axis.set_ylabel("input step to valid winner (ns)")
     axis.set_title("Decision delay at each row change", fontsize=10)
