@@ -21,7 +21,7 @@ First review
      - serious
      - PMOS diode load whose mirrored copy is compared with about a quarter of the summed tail. The lead needed drops to n U_T ln(7/3).
      - wta bench with all eight, three and two cells enabled
-     - yes: 46 mV worst at fast_hot, 40 mV at tt, 32.5 mV at slow_cold, eight samples each, against 60 mV
+     - yes: 46 mV worst at fast_hot, 40 mV at tt, 32 mV at slow_cold, eight samples each, against 60 mV
    * - 2
      - A degenerated V-to-I copy pulling the comparator node down leaves saturation near V_in - V_T. A 2.35 V object stops the node near the inverter trip, so it is missed and the inverter draws crowbar current.
      - serious
@@ -33,7 +33,7 @@ First review
      - serious
      - Cascoded bank and unit outputs, with l = 1 um cascodes (see the note on the epsilon ratio lost to short cascodes).
      - epsilon bench at code 4 at every corner
-     - ratio at code 4 of 1.949 at tt, 2.316 at slow_cold and 1.758 at fast_hot, and 1.861, 2.165 and 1.711 at code 3, with the epsilon bench's held outputs in the whole .ci/run of the README's results
+     - ratio at code 4 of 1.921 at tt, 2.260 at slow_cold and 1.745 at fast_hot, and 1.832, 2.103 and 1.695 at code 3, with the epsilon bench's held outputs in the whole .ci/run of the README's results
    * - 4
      - The epsilon transistor's reference followed neither vdda nor the bank's V_T, so its V_DS goes negative at slow_cold and every code flags.
      - serious
@@ -165,7 +165,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - moderate
      - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open had none either, and the switch now parks it with a 0.15 uA keeper on vbn, drawn in the slice. The epsilon bench no longer sweeps through the comparator's fold: it holds pixel 0's copy and unit outputs and takes the switching point where their currents are equal, without rshunt. The wta deck keeps rshunt 1 TOhm, which its operating points at slow_cold still need with the keeper. With KLU a failed step could leave NaN in every node. The keeper cured that in the nominal calibration run but not in mismatch samples at slow_cold, so the long benches keep chgtol 1e-15 and start from zero with a supply ramp instead of an operating point in power-down, and say so (see the notes on the start-up sense node, the epsilon sweeps, the WTA operating points and the long benches' stop).
      - every bench's log; the epsilon bench at every corner
-     - yes: in the whole .ci/run every run went through, with the calibration rows met in all 15 runs, decision_delay 480 ns at slow_cold and epsilon_adaptation 1.711 at worst (fast_hot, code 3). No run's log reports a transient operating point or 'timestep too small'
+     - yes: in the whole .ci/run every run went through, with the calibration rows met in all 15 runs, decision_delay 260 ns at slow_cold and epsilon_adaptation 1.695 at worst (fast_hot, code 3). No run's log reports a transient operating point or 'timestep too small'
    * - 16
      - The epsilon transistor's gate is at vdda, so epsilon follows the analog supply, and how far it moves over 3.0 to 3.6 V after a calibration at 3.3 V was not known.
      - moderate
@@ -183,7 +183,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - moderate
      - Benches in CI read only nets. Device currents come from a recorded run with --schematic where a review needs them.
      - the wta bench on the extracted slice
-     - yes: in the whole .ci/run the wta bench read only nets in all 24 runs on the extracted slice, lead needed 30 to 48 mV (worst fast_hot sample 1)
+     - yes: in the whole .ci/run the wta bench read only nets in all 24 runs on the extracted slice, lead needed 30 to 46 mV (worst fast_hot sample 1)
    * - 19
      - With the logic at transistor level in every long bench, the CPU plan came to 250 to 270 CPU minutes, over the 240 that 8 cores give in 30 minutes.
      - serious
@@ -195,7 +195,7 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - moderate
      - The clamp bench opens the loop at amp with a voltage and a current injection, keeps the closed loop's operating point, and gives the least phase margin over eleven net node currents of both signs (clamp_stability, at least 45 degrees).
      - the clamp bench at every corner and at the crossings
-     - yes: 50.15 degrees at tt, 52.27 at slow_cold and 54.99 at fast_hot (`signoff sim signoff/bronze_spot.toml clamp --corner CORNER`), 51.6 to 57.4 at the crossings
+     - yes: 49.17 degrees at tt, 59.10 at slow_cold and 50.20 at fast_hot (`signoff sim signoff/bronze_spot.toml clamp --corner CORNER`), 48.7 to 59.1 at the crossings
 
 Review of the drawn slice
 -------------------------
@@ -229,7 +229,7 @@ The build with the drawn slice was read and run as a whole in the same way. The 
      - moderate
      - The epsilon bench includes code 3.
      - the epsilon bench
-     - yes: code 3 sets the least ratio at every corner, 1.711 at worst (fast_hot)
+     - yes: code 3 sets the least ratio at every corner, 1.695 at worst (fast_hot)
    * - 30
      - Holding the comparator node with one source measures the clamp followers, not the mirrors, so the switching point has no zero crossing there.
      - serious

@@ -2,31 +2,29 @@
 
 The benches run with KLU, except the wta bench (Sparse, see the note on the WTA operating points), and every bench that holds slices simulates the slice extracted from its layout. The long benches (channel, calibration, delay, wake) run at reltol 1e-3 with chgtol 1e-15, start from zero with a supply ramp, and run the logic as XSPICE primitives bridged at its ports, with the clock and pd driven through 1 kOhm and the outputs loaded by 5 fF. ngspice holds trtol at 1 in any deck with an XSPICE device, so these benches run at that tolerance. The calibration bench stops its clock after calibration. The supply and powerdown benches run the logic at transistor level, at the configuration's reltol 1e-4. The wta bench runs its 72 cases as one nested DC sweep, and the epsilon bench holds pixel 0's copy and unit outputs and runs one nested sweep a code.
 
-A whole .ci/run on a clean clone of commit 573bc59 (empty HOME, 8 cores, 2026-12-24), with the model, the logic's place and route, the logic testbench around the model and their faults added, took 29.75 minutes (1,785 s) of wall time and exited 0. The bronze_spot sign-off spent 1,644 s in its benches and 94 s in its three faults, and ended SIGNOFF PASS. The slice ended SIGNOFF PASS in under half a minute. The benches' runs took 216.7 CPU minutes, against 151.5 and 169.1 in the two whole runs of the same analog benches at the last measurement.
+A whole .ci/run on a clean clone of commit b911ff0 (empty HOME, 8 cores, 2026-12-25), with the delay bench 2.5 us longer for its two new row changes, took 29.1 minutes (1,744 s) of wall time and exited 0. The bronze_spot sign-off spent 1,591 s in its benches and 105 s in its three faults, and ended SIGNOFF PASS. The slice ended SIGNOFF PASS in under half a minute. The benches' runs took 207.9 CPU minutes.
 
-Every deck-based bench ran 40 to 55 % longer a run than in those runs, for the same decks, the same time points and the same figures (the epsilon runs 42 to 57 s against 27 to 37 s, supply 871 s against 602 s). The added command benches cost 5.7 CPU minutes in all. The machine's speed therefore varied between whole runs by 10 to 55 %, and at the slow end the sign-off's CPU time alone leaves under a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
+The machine ran at about the speed of the slowest whole run before, on commit 573bc59 (216.7 CPU minutes, 29.75 minutes of wall time). A whole run on commit 8cb99c8 of the same benches, on a faster machine, took 19.6 minutes and 136.0 CPU minutes of deck-based benches. At the slow end the sign-off's CPU time leaves about a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
 
-A second whole .ci/run on a clean clone of commit 8cb99c8 (the same benches, with the model bench's noise records renamed and its solvers checked) took 19.6 minutes (1,174 s), exited 0 with SIGNOFF PASS for both configurations and the same values.csv, and its deck-based benches took 136.0 CPU minutes (calibration 66.9, wta 35.6, supply 9.3 at 557 s, delay 8.1, channel 6.9, powerdown 4.2, wake 3.2, epsilon 1.3, start-up 0.5), with the benches done 17.7 minutes in and the faults in 80 s.
-
-The table gives each bench's runs in the first of the two runs, timed from the deck's writing to its last record, with eight runs sharing the 8 cores.
+The table gives each bench's runs in the b911ff0 run, timed from the deck's writing to its last record, with eight runs sharing the 8 cores. The last measurement is the 573bc59 run.
 
 | Bench | Runs | Wall time a run (s) | CPU minutes in all | Last measurement (CPU minutes) | Notes |
 |---|---|---|---|---|---|
-| calibration | 15 | 406 to 497 | 109.5 | 73.2 | |
-| wta | 24 | 109 to 179 | 55.5 | 37.3 | one nested sweep of 72 cases in 2 mV steps and a transient a run |
-| supply | 1 | 871 | 14.5 | 10.0 | logic at transistor level |
-| delay | 3 | 186 to 209 | 10.1 | 10.5 | 10 ns maximum step |
-| channel | 3 | 165 to 182 | 8.6 | 9.3 | |
-| powerdown | 1 | 344 | 5.7 | 4.4 | logic at transistor level |
-| wake | 3 | 74 to 88 | 4.1 | 4.3 | |
-| model | 3 | 49 to 59 | 2.7 | new | block runs, the switching point on transistors, two .noise decks |
-| epsilon | 3 | 42 to 57 | 2.4 | 1.5 | held outputs, codes 3, 4, 16 and 31, no transient fallback |
-| flow | 1 | 131 | 2.2 | new | ORFS on one core, then OpenSTA at two corners |
-| clamp | 3 | 11 to 16 | 0.7 | under 2 | one DC sweep and eleven short decks |
-| startup | 3 | 10 to 12 | 0.6 | 0.9 | |
-| logic | 1 | 5 | 0.1 | | Icarus, both views |
+| calibration | 15 | 361 to 447 | 97.5 | 109.5 | |
+| wta | 24 | 110 to 194 | 57.8 | 55.5 | one nested sweep of 72 cases in 2 mV steps and a transient a run |
+| supply | 1 | 778 | 13.0 | 14.5 | logic at transistor level |
+| delay | 3 | 239 to 250 | 12.3 | 10.1 | 10 ns maximum step, 25.5 us of record against 23 us |
+| channel | 3 | 168 to 192 | 9.0 | 8.6 | |
+| powerdown | 1 | 321 | 5.4 | 5.7 | logic at transistor level |
+| wake | 3 | 82 to 93 | 4.4 | 4.1 | |
+| model | 3 | 56 to 72 | 3.3 | 2.7 | block runs, the switching point on transistors, two .noise decks |
+| epsilon | 3 | 35 to 46 | 2.0 | 2.4 | held outputs, codes 3, 4, 16 and 31, no transient fallback |
+| flow | 1 | 110 | 1.8 | 2.2 | ORFS on one core, then OpenSTA at two corners |
+| clamp | 3 | 12 to 15 | 0.7 | 0.7 | one DC sweep and eleven short decks |
+| startup | 3 | 10 to 12 | 0.6 | 0.6 | |
+| logic | 1 | 5 | 0.1 | 0.1 | Icarus, both views |
 
-signoff starts the runs in the order of the rows of the locked limits file. The epsilon, supply, flow and calibration runs started at once. The flow ended 2.2 minutes in, supply 14.5 minutes in and the last calibration run 21.2 minutes in. The wta runs followed from 14.6 minutes, the model runs from 22.6, and the delay, channel, wake, start-up, clamp and logic runs ended the benches at 27.4 minutes. make all and make test took under a minute before the sign-off.
+signoff starts the runs in the order of the rows of the locked limits file. The epsilon, supply, flow and calibration runs started at once. The flow ended 1.8 minutes in, supply 13.0 minutes in and the last calibration run 18.7 minutes in. The wta runs followed from 13.2 minutes, the model runs from 21.2, and the delay, channel, wake, start-up, clamp and logic runs ended the benches at 26.5 minutes. make all and make test took under a minute before the sign-off.
 
 ## Where the time goes
 
@@ -55,4 +53,4 @@ We measured these changes, each on the calibration deck that signoff wrote at tt
 
 - The calibration bench is half of the sign-off's CPU time, and on a slow run the whole sign-off comes within a minute of the 30. Its cost sits in the object rows' edges, and every looser tolerance tried stopped a mismatch sample at slow_cold.
 - The wta runs now spend most of their time in the sweep points, about 6.5 Newton iterations for each 2 mV step, and 16 restarts a run still fall back to gmin stepping where the enabled cells change.
-- The supply run takes 602 to 871 s with its logic at transistor level through the whole calibration, and starts first.
+- The supply run takes 557 to 871 s with its logic at transistor level through the whole calibration, and starts first.

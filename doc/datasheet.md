@@ -79,11 +79,11 @@ After cal_done the decisions are continuous in time, and a new row is decided wi
 
 ## Results
 
-The table comes from the CI run on commit 573bc59 (2026-12-24), `signoff run signoff/bronze_spot.toml` on a clean clone with an empty HOME, verdict SIGNOFF PASS. Each figure is the worst over the corners and the mismatch samples (five a corner for the calibration rows, eight for the winner rows). The source column names the netlist. Every bench that holds slices simulates them extracted from the layout with their capacitance, while the other blocks are schematics with the kit's wire loads. signoff's own table says "on the schematic" for all of them because the other blocks are schematics. The model rows compare the model, built from schematic block runs, with the filter row on extracted slices, and the flow rows come from the routed logic. The table is printed by `make datasheet-plots RUN_OUT=FOLDER RUN_NAME="CI run on COMMIT"` with the plots.
+The table comes from the CI run on commit b911ff0 (2026-12-25), `signoff run signoff/bronze_spot.toml` on a clean clone with an empty HOME, verdict SIGNOFF PASS. Each figure is the worst over the corners and the mismatch samples (five a corner for the calibration rows, eight for the winner rows). The source column names the netlist. Every bench that holds slices simulates them extracted from the layout with their capacitance, while the other blocks are schematics with the kit's wire loads. signoff's own table says "on the schematic" for all of them because the other blocks are schematics. The model rows compare the model, built from schematic block runs, with the filter row on extracted slices, and the flow rows come from the routed logic. The table is printed by `make datasheet-plots RUN_OUT=FOLDER RUN_NAME="CI run on COMMIT"` with the plots.
 
 | Row | What | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| epsilon_adaptation | epsilon at a 1.5 V background over epsilon at 2.2 V, least over the trim codes measured | at least 1.5 | 1.711 | fast_hot | extracted slice | met |
+| epsilon_adaptation | epsilon at a 1.5 V background over epsilon at 2.2 V, least over the trim codes measured | at least 1.5 | 1.695 | fast_hot | extracted slice | met |
 | supply_current | current from both supplies with mid-scale inputs | at most 500 uA | 275.1 uA | tt | extracted slice | met |
 | flow_routing | router violations of the logic block | at most 0 | 0 | tt | routed logic | met |
 | flow_slack_slow | worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | 0.369 ns | tt | routed logic | met |
@@ -91,29 +91,29 @@ The table comes from the CI run on commit 573bc59 (2026-12-24), `signoff run sig
 | dark_no_object | no-object flag on a dark frame after calibration, with mismatch | at least 1 | 1 | every sample | extracted slice | met |
 | object_passes_1p5 | positions whose object 150 mV above the other seven passes the filter at a 1.5 V background, with mismatch | at least 8 | 8 | every sample | extracted slice | met |
 | object_passes_2p2 | positions whose object 150 mV above the other seven passes the filter at a 2.2 V background, with mismatch | at least 8 | 8 | every sample | extracted slice | met |
-| powerdown_current | current from both supplies in power-down | at most 2 uA | 1.456 uA | fast_hot | extracted slice | met |
-| winner_resolution | least lead over seven equal runner-ups that gives the correct winner, 1.3 to 2.4 V, with mismatch | at most 60 mV | 48 mV | fast_hot sample 1 and 2 more | extracted slice | met |
-| winner_resolution_stretch | the same lead against the stretch resolution | at most 40 mV | 48 mV | fast_hot sample 1 and 2 more | extracted slice | missed (stretch) |
+| powerdown_current | current from both supplies in power-down | at most 2 uA | 1.457 uA | fast_hot | extracted slice | met |
+| winner_resolution | least lead over seven equal runner-ups that gives the correct winner, 1.3 to 2.4 V, with mismatch | at most 60 mV | 46 mV | fast_hot sample 1 and 4 more | extracted slice | met |
+| winner_resolution_stretch | the same lead against the stretch resolution | at most 40 mV | 46 mV | fast_hot sample 1 and 4 more | extracted slice | missed (stretch) |
 | model_switch_point | model against transistors on the filter switching point | at most 10 mV | 0.061 mV | slow_cold | model and extracted slice | met |
 | false_object_rate | model-predicted false objects per row on dark frames | at most 0.001 | 0 | every corner | model and extracted slice | met (stretch) |
-| decision_delay | input step to a valid winner output, worst over the row changes | at most 500 ns | 480 ns | slow_cold | extracted slice | met |
+| decision_delay | input step to a valid winner output, worst over the row changes | at most 500 ns | 260 ns | slow_cold | extracted slice | met |
 | main_function_typical | low-background, high-background and background-only rows decided correctly after calibration | at least 3 | 3 | tt | extracted slice | met |
 | main_function | low-background, high-background and background-only rows decided correctly after calibration | at least 3 | 3 | every corner | extracted slice | met |
 | wake_to_decision | power-down release to a calibrated first decision | at most 20 us | 16.025 us | every corner | extracted slice | met |
 | bias_startup | reference current within 5% of its final value after power-down release or a supply ramp | at most 3 us | 0.53 us | slow_cold | schematic | met |
-| clamp_stability | phase margin of the comparator's node clamp loop, worst over the net node currents measured | at least 45 deg | 50.15 deg | tt | schematic | met |
+| clamp_stability | phase margin of the comparator's node clamp loop, worst over the net node currents measured | at least 45 deg | 49.17 deg | tt | schematic | met |
 | logic_bench | failures of the self-checking logic testbench | at most 0 | 0 | tt | RTL and gate netlist | met |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | RTL and gate netlist | met |
 | tie_rows | a tie of two passing pixels and a spot saturated over five pixels, each giving the leftmost as the one winner | at least 2 | 2 | every corner | extracted slice | met |
 | bright_spot | a 2.4 V spot on a dark row, its comparator node and both mirror outputs at the top of their range, is the winner | at least 1 | 1 | every corner | extracted slice | met |
 
-The drawn slice has a sign-off configuration of its own, with DRC, LVS, extraction and the slice decision delay (at most 100 ns). In the same CI run it passed DRC and LVS, and its decision delay was 59.7 ns at tt, 55.3 ns at slow_cold and 63.6 ns at fast_hot on the extracted layout, verdict SIGNOFF PASS.
+The drawn slice has a sign-off configuration of its own, with DRC, LVS, extraction and the slice decision delay (at most 100 ns). In the same CI run it passed DRC and LVS, and its decision delay was 43.4 ns at tt, 43.4 ns at slow_cold and 43.7 ns at fast_hot on the extracted layout, verdict SIGNOFF PASS.
 
 Other figures of the same run:
 
 - Supply current at tt is 274.9 uA from vdda and 0.21 uA from vddd, with the clock stopped after cal_done.
 - Power-down current at fast_hot is 0.069 uA from vdda and 1.387 uA from vddd, with the clock running.
-- The epsilon LSB at the dark level, code 31 over 31, is 4.825 mV at tt, 4.523 mV at slow_cold and 5.078 mV at fast_hot.
+- The epsilon LSB at the dark level, code 31 over 31, is 4.827 mV at tt, 4.526 mV at slow_cold and 5.081 mV at fast_hot.
 - The code in use was 3 without mismatch at every corner and 4 to 11 in the mismatch samples.
 
 ## Curves
@@ -126,11 +126,11 @@ Epsilon is the level at which a pixel passes less the row average at that moment
 
 ![winner lead needed](plots/winner_lead.png)
 
-The winner is held at the input level and the seven runner-ups equal at that level less the lead. Each point is the worst over the eight mismatch samples, the eight positions and the three counts of enabled cells (eight, three and two), in 2 mV steps. The worst case at every level and corner has two cells enabled.
+The winner is held at the input level and the seven runner-ups equal at that level less the lead. Each point is the worst over the eight mismatch samples, the eight positions and the three counts of enabled cells (eight, three and two), in 2 mV steps. At 1.85 and 2.4 V the worst case has two cells enabled at every corner. At 1.36 V it has eight at slow_cold, and two or eight give the same lead at tt and fast_hot.
 
 ![decision delay](plots/decision_delay.png)
 
-The delay runs from the start of the 20 ns input edge until every winner line and no_object hold the new row's decision. The change from a high background to a background-only row is the slowest at every corner. The comparator nodes of the pixels that passed are then released by a net current of about epsilon, which is least at slow_cold.
+The delay runs from the start of the 20 ns input edge until every winner line and no_object hold the new row's decision. The slowest changes end in a uniform row, where the comparator node of each pixel that passed is released by epsilon's share of the current (I_eps/8) alone. That current is least at a bright background with slow MOS at the low supply, so the change from an object 150 mV above a 2.2 V background to that background alone is the slowest at tt and slow_cold (140 and 260 ns), and ties with the change to the 1.8 V background-only row at fast_hot (100 ns). With code 2 held, the least code that a calibration can leave, the same release took 296 ns at slow_cold and 249 ns at ss MOS, 3.0 V and 85 C (see the crossings record).
 
 ![model against transistors](plots/model_switch_point.png)
 
@@ -157,7 +157,7 @@ The calibration logic goes through the kit's stock OpenROAD flow (see the place-
 ## Limits of what was simulated
 
 - Transient runs in ngspice are noiseless, and ngspice has no periodic noise analysis. The noise figure above is an estimate from .noise at the comparator node's operating point, integrated through one pole, and the WTA's noise is estimated from its input device's shot noise.
-- Only the three corners above are in CI. Each block's shortest bench was also run where process, supplies and temperature move apart, outside CI, and the crossings record gives those runs, among them epsilon at the code in use against vdda.
+- Only the three corners above are in CI. Each block's shortest bench was also run where process, supplies and temperature move apart, outside CI, and the crossings record gives those runs, among them epsilon at the code in use against vdda and the decision delay with slow MOS hot at the low supplies.
 - A uniform background gives no_object without mismatch (the background-only row at every corner) and on a dark frame with mismatch. With mismatch it holds only up to a uniform limit that is not measured yet. At a 2.2 V background one or two background pixels passed beside the object in 9 of the 15 calibration runs (tt 3, slow_cold 4, fast_hot 2), which the object rows do not count.
 - The model's mismatch spread has not been compared with a transistor run of many samples. The calibration bench's codes in use lie within the model's distribution.
 - The routed logic's netlist comes from the flow's own synthesis, and the benches simulate the netlist of the project's synthesis script. The routed block has no LVS.

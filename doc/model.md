@@ -58,7 +58,7 @@ From the model bench of the CI run on commit 573bc59 (2026-12-24), and the same 
 
 The threshold error at 2.2 V splits into these groups at slow_cold (mV, one sigma): input and resistor 2.2, PMOS copies 13.1, bank and unit NMOS 25.7, DAC 0.15. The unit NMOS (8 by 2 um, gm/I about 22 /V) dominates, then the PMOS copies. The dark frame's spread sets the code in use, and at 2.2 V the spread is about 1.6 times larger while epsilon is smaller.
 
-The WTA lead from the model lies within the wta bench's 30 to 48 mV on transistors. The model uses the cell's schematic and the bench the extracted slice.
+The WTA lead from the model lies within the wta bench's 30 to 46 mV on transistors. The model uses the cell's schematic and the bench the extracted slice.
 
 ## What the model does not cover
 
