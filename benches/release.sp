@@ -78,22 +78,11 @@ XCshare7 share7 0 cparasitic c=5f
 XCany any 0 cparasitic c=5f
 
 .control
-save any win6 vddd
+save any obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7 p0 p1 p2 p3 p4 p5 p6 p7
 tran 10n 5.5u uic
-let any_level = v(any) / v(vddd)
-let win_level = v(win6) / v(vddd)
-meas tran any_before max any_level from=2u to=2.5u
-meas tran any_during min any_level from=3.5u to=4u
-meas tran any_after max any_level from=5u to=5.5u
-meas tran win_up when win_level = 0.5 rise=1 from=2.5u
-meas tran any_up when any_level = 0.5 rise=1 from=2.5u
-meas tran any_down when any_level = 0.5 fall=1 from=4u
-let object_ns = (max(win_up, any_up) - 2.5u) * 1e9
-let release_ns = (any_down - 4u) * 1e9
-echo "any_before = $&any_before"
-echo "any_during = $&any_during"
-echo "any_after = $&any_after"
-echo "object_ns = $&object_ns"
-echo "release_ns = $&release_ns"
+linearize
+set wr_vecnames
+set wr_singlescale
+wrdata release.dat any obj0 obj1 obj2 obj3 obj4 obj5 obj6 obj7 win0 win1 win2 win3 win4 win5 win6 win7 p0 p1 p2 p3 p4 p5 p6 p7
 .endc
 .end

@@ -40,35 +40,39 @@ def valid_decision(table, supply, winner):
     return good
 
 
-def change_delay(table, supply, step, end, winner):
+def change_delay(table, supply, step, end, winner, valid=valid_decision):
     """Time from step until the outputs reach the winner's decision and hold it up to end."""
     time = column(table, "time")
     window = (time >= step) & (time <= end)
     if np.count_nonzero(window) < 2:
         raise MeasureError(f"the record does not cover {step * 1e6:.3f} to {end * 1e6:.3f} us")
-    good = valid_decision(table, supply, winner)[window].astype(float)
+    good = valid(table, supply, winner)[window].astype(float)
     valid = first_time_stays(time[window], good, time[window][0], lambda part: part > 0.5)
     return valid - step
+
+
+def timed_changes(table, supply, changes, ends, valid=valid_decision):
+    """Print each change's delay, from its source edge to the decision held up to its end, and return them."""
+    time = column(table, "time")
+    delays = []
+    for (name, step, before, winner_before, after, winner_after), end in zip(changes, ends):
+        check_sources(table, step, before)
+        check_sources(table, step + EDGE, after)
+        index = np.searchsorted(time, step, side="right") - 1
+        if not valid(table, supply, winner_before)[index]:
+            raise MeasureError(f"{name}: the outputs do not show the row before the step at {step * 1e6:.3f} us")
+        try:
+            delay = change_delay(table, supply, step, end, winner_after, valid)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: no valid winner output before {end * 1e6:.3f} us ({error})") from None
+        print(f"{name}_ns = {delay * 1e9:.1f}")
+        delays.append(delay)
+    return delays
 
 
 def run(folder, supply):
     table = read_table(Path(folder) / "delay.dat")
     time = column(table, "time")
     report_state(table, supply)
-
-    worst = None
     ends = [change[1] for change in CHANGES[1:]] + [time[-1]]
-    for (name, step, before, winner_before, after, winner_after), end in zip(CHANGES, ends):
-        check_sources(table, step, before)
-        check_sources(table, step + EDGE, after)
-        index = np.searchsorted(time, step, side="right") - 1
-        if not valid_decision(table, supply, winner_before)[index]:
-            raise MeasureError(f"{name}: the outputs do not show the row before the step at {step * 1e6:.3f} us")
-        try:
-            delay = change_delay(table, supply, step, end, winner_after)
-        except MeasureError as error:
-            raise MeasureError(f"{name}: no valid winner output before {end * 1e6:.3f} us ({error})") from None
-        print(f"{name}_ns = {delay * 1e9:.1f}")
-        worst = delay if worst is None else max(worst, delay)
-
-    print(f"winner_ns = {worst * 1e9:.1f}")
+    print(f"winner_ns = {max(timed_changes(table, supply, CHANGES, ends)) * 1e9:.1f}")
