@@ -26,7 +26,7 @@ The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn
 | epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.695 | fast_hot, code 3 | extracted slice | met; LSB at 1.3 V 4.53 to 5.08 mV |
 | no_object on a dark frame, with mismatch | 1 | 1 | every sample | extracted slice | met |
 | objects passing at 1.5 V and at 2.2 V, with mismatch | 8, 8 | 8, 8 | every sample | extracted slice | met; at 2.2 V one or two background pixels passed beside the object too in 9 of the 15 runs (tt 3, slow_cold 4, fast_hot 2), which the row does not count |
-| decision delay | at most 500 ns | 260 ns | slow_cold | extracted slice | met; an object at a 2.2 V background changing to that background alone; 230 ns at ss MOS, 3.0 V and 85 C, outside CI |
+| decision delay | at most 500 ns | 260 ns | slow_cold | extracted slice | met; the bench has no mismatch samples; worst change an object at a 2.2 V background to that background alone; 230 ns at ss MOS, 3.0 V and 85 C, outside CI |
 | wake to a calibrated decision | at most 20 us | 16.025 us | every corner | extracted slice | met |
 | bias start-up | at most 3 us | 0.53 us | slow_cold | schematic | met; 0.54 us at the worst crossing |
 | clamp phase margin | at least 45 deg | 49.17 deg | tt | schematic | met |

@@ -82,20 +82,20 @@ The delay bench runs whole, with the logic, at ss_hot_low (`signoff sim crossing
 | object 150 mV above 2.2 V to 2.2 V alone | 560 | 230 |
 | worst of the eight changes | 570 | 230 |
 
-benches/release.sp times the second of those releases without the logic, with code 2 held, the least code that a calibration can leave. Its release runs from the start of the input edge until the OR output falls, and it is run as `signoff sim crossings/crossings.toml release --corner CORNER`. The limit of the specification is 500 ns, from the input step to a valid winner output.
+benches/release.sp times the second of those releases without the logic, with code 2 held, the least code that a calibration can leave. Its figures (bronze_spot/figures/release.py) run from the start of the input edge until the OR output and each pixel's win line gated by its obj, as the logic gates them, hold the new row's decision, on a 10 ns grid. It is run as `signoff sim crossings/crossings.toml release --corner CORNER`. The limit of the specification is 500 ns, from the input step to a valid winner output.
 
 | Corner | Release at code 2 (ns) | Object at code 2 (ns) | Result |
 |---|---|---|---|
-| slow_cold | 296.1 | 71.1 | pass |
-| ss_hot_low | 249.4 | 67.8 | pass |
-| tt | 160.7 | 62.1 | pass |
-| fast_hot_low | 131.5 | 55.2 | pass |
-| ss_bcs_passives | 178.2 | 57.7 | pass |
-| ff_wcs_passives | 144.5 | 66.6 | pass |
-| shifter_low_high | 137.5 | 63.5 | pass |
-| shifter_high_low | 198.9 | 60.8 | pass |
+| slow_cold | 300 | 80 | pass |
+| ss_hot_low | 260 | 70 | pass |
+| tt | 170 | 70 | pass |
+| fast_hot_low | 140 | 60 | pass |
+| ss_bcs_passives | 180 | 60 | pass |
+| ff_wcs_passives | 150 | 70 | pass |
+| shifter_low_high | 140 | 70 | pass |
+| shifter_high_low | 200 | 70 | pass |
 
-With the first clamp the same release took 636 ns at slow_cold, 691 ns at ss_hot_low and 283 ns at tt. The note on the decision delay gives the cause and the fix.
+With the first clamp the same release took 640 ns at slow_cold, 700 ns at ss_hot_low and 290 ns at tt. A win line alone stays high for up to about 140 ns after its obj has fallen, since the opened cell's output falls only at its sink current, which the logic's gating hides. The note on the decision delay gives the cause and the fix.
 
 ## Epsilon at the code in use
 

@@ -130,7 +130,7 @@ The winner is held at the input level and the seven runner-ups equal at that lev
 
 ![decision delay](plots/decision_delay.png)
 
-The delay runs from the start of the 20 ns input edge until every winner line and no_object hold the new row's decision. The slowest changes end in a uniform row, where the comparator node of each pixel that passed is released by epsilon's share of the current (I_eps/8) alone. That current is least at a bright background with slow MOS at the low supply, so the change from an object 150 mV above a 2.2 V background to that background alone is the slowest at tt and slow_cold (140 and 260 ns), and ties with the change to the 1.8 V background-only row at fast_hot (100 ns). With code 2 held, the least code that a calibration can leave, the same release took 296 ns at slow_cold and 249 ns at ss MOS, 3.0 V and 85 C (see the crossings record).
+The delay runs from the start of the 20 ns input edge until every winner line and no_object hold the new row's decision. The slowest changes end in a uniform row, where the comparator node of each pixel that passed is released by epsilon's share of the current (I_eps/8) alone. That current is least at a bright background with slow MOS at the low supply, so the change from an object 150 mV above a 2.2 V background to that background alone is the slowest at tt and slow_cold (140 and 260 ns), and ties with the change to the 1.8 V background-only row at fast_hot (100 ns). With code 2 held, the least code that a calibration can leave, the same release took 300 ns at slow_cold and 260 ns at ss MOS, 3.0 V and 85 C (see the crossings record).
 
 ![model against transistors](plots/model_switch_point.png)
 

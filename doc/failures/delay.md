@@ -53,7 +53,7 @@ The clamp costs simulation time. The epsilon bench took 3.4 CPU minutes at tt ag
 
 ## Release at a bright background
 
-The bench's one background-only row came at 1.8 V, after the high-background row, where epsilon is larger. The bench now also changes from an object 150 mV above a 2.2 V background (pixel 6 at 2.35 V) to that background alone. With the clamp above, that change took 520 ns at slow_cold on the extracted slice with the calibrated code 3 (`signoff sim signoff/bronze_spot.toml delay --corner slow_cold --samples 0`), and 560 ns at ss MOS, 3.0 V and 85 C with wcs passives (`signoff sim crossings/crossings.toml delay --corner ss_hot_low`), against the 500 ns limit. benches/release.sp holds code 2, the least code that a calibration can leave, and times the same release without the logic. It gave 636 ns at slow_cold, 691 ns at ss_hot_low and 283 ns at tt (`signoff sim crossings/crossings.toml release --corner CORNER`).
+The bench's one background-only row came at 1.8 V, after the high-background row, where epsilon is larger. The bench now also changes from an object 150 mV above a 2.2 V background (pixel 6 at 2.35 V) to that background alone. With the clamp above, that change took 520 ns at slow_cold on the extracted slice with the calibrated code 3 (`signoff sim signoff/bronze_spot.toml delay --corner slow_cold --samples 0`), and 560 ns at ss MOS, 3.0 V and 85 C with wcs passives (`signoff sim crossings/crossings.toml delay --corner ss_hot_low`), against the 500 ns limit. benches/release.sp holds code 2, the least code that a calibration can leave, and times the same release without the logic. It gave 640 ns at slow_cold, 700 ns at ss_hot_low and 290 ns at tt (`signoff sim crossings/crossings.toml release --corner CORNER`).
 
 ### Cause
 
@@ -87,9 +87,11 @@ On the extracted slice:
 |---|---|---|
 | delay, slow_cold, code 3, worst change | 520 ns | 260 ns |
 | delay, ss_hot_low, code 3, worst change | 570 ns | 230 ns |
-| release, code 2, slow_cold | 636 ns | 296 ns |
-| release, code 2, ss_hot_low | 691 ns | 249 ns |
-| release, code 2, tt | 283 ns | 161 ns |
+| release, code 2, slow_cold | 640 ns | 300 ns |
+| release, code 2, ss_hot_low | 700 ns | 260 ns |
+| release, code 2, tt | 290 ns | 170 ns |
 | clamp bench, least margin (schematic) | 50.15 deg | 49.17 deg |
 | slice_decision_delay, worse obj edge | 63.6 ns | 43.7 ns |
 | powerdown, fast_hot | 1.456 uA | 1.457 uA |
+
+Neither the delay bench nor the release deck has mismatch samples. With mismatch each pixel's net current in a uniform row is I_eps/8 plus its threshold error, which at a 2.2 V background has a larger sigma than epsilon itself, so some pixel releases more slowly or not at all. That case is the uniform background with mismatch, which is not met (see the datasheet's limits).
