@@ -94,4 +94,4 @@ On the extracted slice:
 | slice_decision_delay, worse obj edge | 63.6 ns | 43.7 ns |
 | powerdown, fast_hot | 1.456 uA | 1.457 uA |
 
-Neither the delay bench nor the release deck has mismatch samples. With mismatch each pixel's net current in a uniform row is I_eps/8 plus its threshold error, which at a 2.2 V background has a larger sigma than epsilon itself, so some pixel releases more slowly or not at all. That case is the uniform background with mismatch, which is not met (see the datasheet's limits).
+Neither the delay bench nor the release deck has mismatch samples. With mismatch each pixel's net current in a uniform row is I_eps/8 plus its threshold error, which at a 2.2 V background has a larger sigma than epsilon itself, so some pixel releases more slowly or not at all. That case, a uniform bright background with mismatch, was not run here.
