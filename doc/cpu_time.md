@@ -4,7 +4,9 @@ The benches run with KLU, except the wta bench (Sparse, see the note on the WTA 
 
 A whole .ci/run on a clean clone of commit b911ff0 (empty HOME, 8 cores, 2026-12-25), with the delay bench 2.5 us longer for its two new row changes, took 29.1 minutes (1,744 s) of wall time and exited 0. The bronze_spot sign-off spent 1,591 s in its benches and 105 s in its three faults, and ended SIGNOFF PASS. The slice ended SIGNOFF PASS in under half a minute. The benches' runs took 207.9 CPU minutes.
 
-The machine ran at about the speed of the slowest whole run before, on commit 573bc59 (216.7 CPU minutes, 29.75 minutes of wall time). A whole run on commit 8cb99c8 of the same benches, on a faster machine, took 19.6 minutes and 136.0 CPU minutes of deck-based benches. At the slow end the sign-off's CPU time leaves about a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
+A second whole .ci/run on a clean clone of commit 26327b9 (the release deck's tested post and the shared step loop of the delay figures, the same decks) took 31.0 minutes (1,859 s), over the 30-minute aim, and exited 0 with SIGNOFF PASS for both configurations and the same values.csv. Its benches took 222.4 CPU minutes (calibration 106.6, wta 61.9, supply 13.8, delay 11.6) and ended 28.2 minutes in. The same decks therefore ran 7 % slower than in the b911ff0 run.
+
+In the b911ff0 run the machine ran at about the speed of the slowest whole run before, on commit 573bc59 (216.7 CPU minutes, 29.75 minutes of wall time). A whole run on commit 8cb99c8 of the same benches, on a faster machine, took 19.6 minutes and 136.0 CPU minutes of deck-based benches. At the slow end the sign-off's CPU time leaves about a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
 
 The table gives each bench's runs in the b911ff0 run, timed from the deck's writing to its last record, with eight runs sharing the 8 cores. The last measurement is the 573bc59 run.
 
