@@ -223,8 +223,11 @@ module channel_logic_tb;
   endtask
 
   // EXPECTED CALIBRATION
-  // A trial whose flagging pixel sits within NOISE_SIGMAS of comparator noise
-  // may read either way, so the search may end one code either side of it.
+  // The code in use is the smallest code that holds no-object plus two codes
+  // of guard, held at 31, where 32 stands for a frame that no code holds. A
+  // code whose flagging pixel sits within NOISE_SIGMAS of comparator noise
+  // may read either way, so the smallest holding code may lie one code either
+  // side of it.
   localparam real FLAG_BAND_MV = NOISE_SIGMAS * COMPARATOR_NOISE_MV;
 
   task automatic expected_search(output int lowest, output int highest, output int nominal);
@@ -232,17 +235,17 @@ module channel_logic_tb;
     lowest = 0;
     highest = 0;
     nominal = 0;
-    for (int trial = 1; trial < MODEL_CODES; trial++)
+    for (int trial = 0; trial < MODEL_CODES; trial++)
       for (int k = 0; k < 8; k++) begin
         margin = margin_mv(k, trial);
-        if (margin > FLAG_BAND_MV) lowest = trial;
-        if (margin > -FLAG_BAND_MV) highest = trial;
-        if (margin > 0.0) nominal = trial;
+        if (margin > FLAG_BAND_MV) lowest = trial + 1;
+        if (margin > -FLAG_BAND_MV) highest = trial + 1;
+        if (margin > 0.0) nominal = trial + 1;
       end
   endtask
 
-  function automatic int guarded(input int largest_flagging);
-    return largest_flagging + 3 > 31 ? 31 : largest_flagging + 3;
+  function automatic int guarded(input int smallest_holding);
+    return smallest_holding + 2 > 31 ? 31 : smallest_holding + 2;
   endfunction
 
   // CASE RECORD
@@ -489,13 +492,13 @@ module channel_logic_tb;
 
     if (code < guarded(lowest) || code > guarded(highest))
       fail($sformatf("code %0d, the model gives %0d to %0d", code, guarded(lowest), guarded(highest)));
-    if (lowest == 31 && cal_fail !== 1'b1) fail("no cal_fail with code 31 flagging");
-    if (highest < 31 && cal_fail !== 1'b0) fail("cal_fail with code 31 holding");
+    if (lowest == 32 && cal_fail !== 1'b1) fail("no cal_fail with code 31 flagging");
+    if (highest < 32 && cal_fail !== 1'b0) fail("cal_fail with code 31 holding");
     if (cal_fail === 1'b1 && code !== 5'd31) fail($sformatf("cal_fail with code %0d", code));
     calibrations = calibrations + 1;
     if (lowest != highest) uncertain_calibrations = uncertain_calibrations + 1;
     if (code != guarded(nominal)) off_nominal_calibrations = off_nominal_calibrations + 1;
-    $display("largest flagging code %0d (%0d to %0d by noise): code %0d, cal_fail %b, cal_done %0.0f ns after %s",
+    $display("smallest holding code %0d (%0d to %0d by noise): code %0d, cal_fail %b, cal_done %0.0f ns after %s",
              nominal, lowest, highest, code, cal_fail, done_at, start_event);
 
     // The clock stays gated once the code is in use.
