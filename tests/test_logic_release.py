@@ -79,9 +79,10 @@ class ObjReleaseTest(unittest.TestCase):
     def tearDownClass(cls):
         cls.folder.cleanup()
 
-    def test_calibration_ends_on_code_3(self):
+    def test_calibration_ends_on_code_2(self):
+        # No trial flags on the dark frame, so code 0 holds and the code in use is 2.
         finals = {name: self.edges[name]["final"] for name in ("code0", "code1", "code2", "code3", "code4")}
-        self.assertEqual(finals, {"code0": 1, "code1": 1, "code2": 0, "code3": 0, "code4": 0})
+        self.assertEqual(finals, {"code0": 0, "code1": 1, "code2": 0, "code3": 0, "code4": 0})
         self.assertEqual(self.edges["cal_fail"]["final"], 0)
         rises = [time for time, direction in self.edges["cal_done"]["edges"] if direction > 0]
         self.assertEqual(len(rises), 1)

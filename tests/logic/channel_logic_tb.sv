@@ -541,7 +541,6 @@ module channel_logic_tb;
   endtask
 
   // STIMULUS
-  integer thresholds[13] = '{0, 1, 2, 3, 6, 8, 16, 17, 28, 29, 30, 31, 32};
   real    edge_codes[6] = '{1.02, 4.0, 27.98, 28.02, 30.98, 31.02};
 
   initial begin
@@ -578,12 +577,13 @@ module channel_logic_tb;
     end_case();
 
     // Code in use for a dark frame with one pixel raised to each threshold,
-    // each with pd released at its own clock phase.
-    foreach (thresholds[i]) begin
-      if (thresholds[i] > 31) begin_case("no threshold, code 31 flags");
-      else begin_case($sformatf("threshold %0d", thresholds[i]));
-      dark_frame_with_threshold(i % 8, thresholds[i]);
-      calibrate(37.0 * i);
+    // every smallest holding code from 0 to 31 and none, each with pd
+    // released at its own clock phase.
+    for (int threshold = 0; threshold <= 32; threshold++) begin
+      if (threshold > 31) begin_case("no threshold, code 31 flags");
+      else begin_case($sformatf("threshold %0d", threshold));
+      dark_frame_with_threshold(threshold % 8, threshold);
+      calibrate(37.0 * (threshold % 13));
       run_rows(40);
       end_case();
     end
