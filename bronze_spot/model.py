@@ -12,7 +12,9 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 PIXELS = 8
 CODES = 32
-GUARD_CODES = 3
+GUARD_CODES = 2
+# The code in use on a channel without mismatch, whose code 0 holds the dark frame
+MATCHED_CODE = GUARD_CODES
 
 # Device groups of the threshold error
 GROUPS = ("input and resistor", "PMOS copies", "bank and unit NMOS", "DAC")
@@ -181,27 +183,37 @@ def flags(filter_, factors, volts, code, noise_current, generator):
     return np.any(margin > 0, axis=1)
 
 
+def trial_code(index):
+    """The code that the search tries at register value index: index - 1, and code 31 from 30 on."""
+    return np.where(index >= CODES - 2, CODES - 1, index - 1)
+
+
 def calibrate(filter_, factors, dark, noise_current, generator):
-    """The logic's search: keep a bit where its trial flags, then add three codes, held at 31."""
+    """The logic's search for the smallest holding code, plus two codes of guard, held at 31.
+
+    The register counts the trial codes that flag: a bit is kept where its trial flags. It ends
+    on the smallest holding code, or on 29 when that is 29 to 31, where code 31 is in use either way.
+    """
     rows = factors[0].shape[0]
     volts = np.full((rows, PIXELS), dark)
-    code = np.zeros(rows, dtype=int)
+    index = np.zeros(rows, dtype=int)
     for bit in (16, 8, 4, 2, 1):
-        trial = code | bit
+        trial = index | bit
+        code = trial_code(trial)
         flagged = np.zeros(rows, dtype=bool)
-        for value in np.unique(trial):
-            chosen = trial == value
+        for value in np.unique(code):
+            chosen = code == value
             flagged[chosen] = flags(filter_, tuple(part[chosen] for part in factors), volts[chosen], value,
                                     noise_current, generator)
-        code = np.where(flagged, trial, code)
-    return np.minimum(code + GUARD_CODES, CODES - 1)
+        index = np.where(flagged, trial, index)
+    return np.minimum(index + GUARD_CODES, CODES - 1)
 
 
 def false_object_rate(filter_, mismatch, dark, noise_volts, seed):
     """False objects per row on a dark frame after calibration, each row its own mismatch draw."""
     generator = np.random.default_rng(seed)
     factors = mismatch.factors()
-    noise_current = noise_volts * filter_.slope(dark, GUARD_CODES)
+    noise_current = noise_volts * filter_.slope(dark, MATCHED_CODE)
     codes = calibrate(filter_, factors, dark, noise_current, generator)
     volts = np.full_like(factors[0], dark)
     false = np.zeros(codes.size, dtype=bool)

@@ -16,7 +16,7 @@ from bronze_spot.measure import MeasureError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
-CHECK_CODES = (3, 16)
+CHECK_CODES = (model.MATCHED_CODE, 16)
 CHECK_BACKGROUNDS = tuple(round(1.3 + 0.05 * step, 3) for step in range(19))
 TABLE_BACKGROUNDS = tuple(round(1.3 + 0.1 * step, 2) for step in range(12))
 SIGMA_BACKGROUNDS = (1.3, 1.5, 1.85, 2.2)
@@ -195,7 +195,7 @@ def noise_deck(background, point, hold, record):
     ]
     body = [line.replace("Vbg bg 0 1.5", f"Vbg bg 0 {background:.4f}")
                 .replace("Vramp pixel bg 0", f"Vramp pixel bg {point - background:.6f} ac 1") for line in body]
-    control = code_lines(model.GUARD_CODES) + [
+    control = code_lines(model.MATCHED_CODE) + [
         "noise v(node0) Vramp dec 20 10 1g",
         "setplot noise1",
         "let density = inoise_spectrum",
@@ -405,7 +405,7 @@ def run(folder, header, netlist):
     # Noise, Sparse
     noise = []
     for index, background in enumerate((DARK, 2.2)):
-        point = filter_.switching_point(background, model.GUARD_CODES)
+        point = filter_.switching_point(background, model.MATCHED_CODE)
         log = write(f"noise{index}", f"* model: input-referred noise of pixel 0's node at {background} V",
                     noise_deck(background, point, levels["hold"], f"noise{index}.dat"), sparse=True)
         solver_of(log, f"noise{index}", "SPARSE")
@@ -424,10 +424,10 @@ def run(folder, header, netlist):
     for background in sorted(set(TABLE_BACKGROUNDS) | set(SIGMA_BACKGROUNDS)):
         sigmas = sigmas_at(background, vtoi, gm_unit, gm_diode, sums, filter_, sizes, kit)
         mismatch = model.Mismatch(sigmas, 20_000, MISMATCH_SEED)
-        sigma_table[background] = {"all": model.threshold_errors(filter_, mismatch, background, model.GUARD_CODES).std()}
+        sigma_table[background] = {"all": model.threshold_errors(filter_, mismatch, background, model.MATCHED_CODE).std()}
         if background in SIGMA_BACKGROUNDS:
             for group in model.GROUPS:
-                errors = model.threshold_errors(filter_, mismatch, background, model.GUARD_CODES, (group,))
+                errors = model.threshold_errors(filter_, mismatch, background, model.MATCHED_CODE, (group,))
                 sigma_table[background][group] = errors.std()
     dark_sigmas = sigmas_at(DARK, vtoi, gm_unit, gm_diode, sums, filter_, sizes, kit)
     rate, codes = model.false_object_rate(filter_, model.Mismatch(dark_sigmas, ROWS, MISMATCH_SEED), DARK,
@@ -502,7 +502,7 @@ def report(result, corner):
         print(f"| {background:.2f} | {code} | {(modelled - background) * 1e3:.2f} | {(measured - background) * 1e3:.2f} | "
               f"{(modelled - measured) * 1e3:+.2f} |")
     print()
-    print("One sigma of a pixel's threshold error after calibration (code 3), by device group, mV:")
+    print(f"One sigma of a pixel's threshold error at code {model.MATCHED_CODE}, by device group, mV:")
     print("| background V | " + " | ".join(model.GROUPS) + " | all |")
     print("|---|" + "---|" * (len(model.GROUPS) + 1))
     for background in SIGMA_BACKGROUNDS:

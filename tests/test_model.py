@@ -65,16 +65,30 @@ class MismatchTest(unittest.TestCase):
         expected = 0.01 * math.sqrt(1 + 1 / 8) * unit * RESISTANCE * 8 / 7
         self.assertAlmostEqual(errors.std() / expected, 1.0, delta=0.05)
 
-    def test_calibration_adds_three_codes_to_the_largest_flagging_code(self):
-        # A pixel 12 mV brighter than its neighbours flags up to code 2 (5 mV a code from the row)
-        filter_ = linear_filter()
+    def calibrated(self, brighter_mv):
+        """Codes in use with pixel 2 brighter than its neighbours (epsilon 5 mV a code), four rows."""
         quiet = {name: 0.0 for name in self.SIGMAS}
-        mismatch = model.Mismatch(quiet, 4, 1)
-        factors = list(mismatch.factors())
+        factors = list(model.Mismatch(quiet, 4, 1).factors())
         factors[0] = factors[0].copy()
-        factors[0][:, 2] = -12e-3
-        codes = model.calibrate(filter_, tuple(factors), 1.3, 0.0, np.random.default_rng(0))
-        self.assertEqual(list(codes), [5, 5, 5, 5])
+        factors[0][:, 2] = -brighter_mv * 1e-3
+        return list(model.calibrate(linear_filter(), tuple(factors), 1.3, 0.0, np.random.default_rng(0)))
+
+    def test_calibration_adds_two_codes_to_the_smallest_holding_code(self):
+        # 12 mV flags up to code 2, so code 3 is the smallest that holds
+        self.assertEqual(self.calibrated(12.0), [5, 5, 5, 5])
+        # 2.5 mV flags code 0 alone
+        self.assertEqual(self.calibrated(2.5), [3, 3, 3, 3])
+        # 137.5 mV flags up to code 27
+        self.assertEqual(self.calibrated(137.5), [30, 30, 30, 30])
+
+    def test_calibration_with_code_0_holding(self):
+        self.assertEqual(self.calibrated(0.0), [2, 2, 2, 2])
+
+    def test_calibration_held_at_31(self):
+        # Smallest holding code 29, 30 and 31, then no code holding
+        for brighter_mv in (142.5, 147.5, 152.5, 157.5):
+            with self.subTest(brighter_mv=brighter_mv):
+                self.assertEqual(self.calibrated(brighter_mv), [31, 31, 31, 31])
 
 
 class NoiseTest(unittest.TestCase):
