@@ -1,4 +1,4 @@
-* epsilon: filter threshold against background at trim codes 3, 4, 16 and 31
+* epsilon: filter threshold against background at trim codes 2, 3, 4, 16 and 31
 .include benches/epsilon_row.inc
 .csparam logic = {vddd}
 
@@ -18,17 +18,19 @@ alter vunit dc = $hold
 setplot const
 destroy all
 
-let codes = vector(4)
-let codes[0] = 3
-let codes[1] = 4
-let codes[2] = 16
-let codes[3] = 31
+* Code 2 is the code in use on a channel whose code 0 holds the dark frame.
+let codes = vector(5)
+let codes[0] = 2
+let codes[1] = 3
+let codes[2] = 4
+let codes[3] = 16
+let codes[4] = 31
 let levels = vector(3)
 let levels[0] = 1.3
 let levels[1] = 1.5
 let levels[2] = 2.2
 let icode = 0
-while icode < 4
+while icode < 5
 
   * TRIM CODE
   let code = codes[icode]

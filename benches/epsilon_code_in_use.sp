@@ -1,10 +1,10 @@
-* epsilon_code_in_use: epsilon at the calibrated trim code 3 against vdda
+* epsilon_code_in_use: epsilon at the calibrated trim code 2 against vdda
 .include benches/epsilon_row.inc
 .csparam logic = {vddd}
 
 .control
-* Code 3 is the calibration's result at 3.3 V, tt. The records run at the corner's vdda.
-* The references (code 3 and code 31 at 1.3 V) run at 3.3 V, for the change of dark
+* Code 2 is the calibration's result at 3.3 V, tt. The records run at the corner's vdda.
+* The references (code 2 and code 31 at 1.3 V) run at 3.3 V, for the change of dark
 * epsilon and its LSB. The hold level is taken as in the epsilon bench, once at each
 * supply, because the comparator's balance follows vdda.
 
@@ -19,10 +19,9 @@ alter vunit dc = $hold
 setplot const
 destroy all
 
-* CODE 3, BACKGROUND STEPPED AROUND THE RAMP
-alter vc0 dc = $&logic
+* CODE 2, BACKGROUND STEPPED AROUND THE RAMP
 alter vc1 dc = $&logic
-let span = 0.012*3 + 0.05
+let span = 0.012*2 + 0.05
 dc Vramp 0 $&span 10m Vbg 1.3 2.2 0.1
 let surplus = i(vcopy) + i(vunit)
 let ramp_points = floor(length(surplus)/10)
@@ -72,7 +71,7 @@ while ilevel < 3
   let first = block*ramp_points
   let vds = v(xrow.epsb)[first] - v(xrow.rep)[first]
   let stop = level + span
-  echo "record code 3 background $&level trip $&trip sweep_end $&stop vds $&vds"
+  echo "record code 2 background $&level trip $&trip sweep_end $&stop vds $&vds"
   let ilevel = ilevel + 1
 end
 setplot const
@@ -95,7 +94,7 @@ destroy all
 * REFERENCES AT 3.3 V AND 1.3 V
 alter vbg dc = 1.3
 let codes = vector(2)
-let codes[0] = 3
+let codes[0] = 2
 let codes[1] = 31
 let icode = 0
 while icode < 2

@@ -10,7 +10,6 @@ from bronze_spot.figures import delay, epsilon, wta
 from bronze_spot.measure import MeasureError
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
-EPSILON_CODES = (3, 4, 16, 31)
 EPSILON_BACKGROUNDS = (1.3, 1.5, 2.2)
 FOLDER = re.compile(r"^(.*?)(?:_sample_([0-9]+))?$")
 WHERE = re.compile(r"^(\S+)(?: sample ([0-9]+))?$")
@@ -104,10 +103,10 @@ def epsilon_curves(out):
         if len(folders) != 1:
             raise MeasureError(f"epsilon at {corner}: {len(folders)} runs, one expected")
         found = epsilon.records(epsilon.read_log(folders[0]))
-        epsilon.missing(found, EPSILON_CODES, EPSILON_BACKGROUNDS)
+        epsilon.missing(found, epsilon.CODES, EPSILON_BACKGROUNDS)
         curves[corner] = {
             code: [(level, epsilon.epsilon_mv(found[(code, level)][0], level)) for level in EPSILON_BACKGROUNDS]
-            for code in EPSILON_CODES
+            for code in epsilon.CODES
         }
     return curves
 

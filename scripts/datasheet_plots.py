@@ -21,7 +21,7 @@ from bronze_spot.measure import MeasureError  # noqa: E402
 SIZE = (6.4, 4.0)  # inches at 100 dpi
 DPI = 100
 CORNER_STYLES = {"tt": ("tab:blue", "o"), "slow_cold": ("tab:purple", "v"), "fast_hot": ("tab:red", "^")}
-CODE_COLOURS = {3: "tab:blue", 4: "tab:orange", 16: "tab:green", 31: "tab:red"}
+CODE_COLOURS = {2: "tab:purple", 3: "tab:blue", 4: "tab:orange", 16: "tab:green", 31: "tab:red"}
 CONFIGURATIONS = ("signoff/bronze_spot.limits.toml", "signoff/bronze_spot.toml")
 PENDING = "signoff/pending"
 

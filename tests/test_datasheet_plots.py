@@ -84,6 +84,7 @@ class Epsilon(unittest.TestCase):
         self.assertAlmostEqual(dict(curves["tt"][4])[1.3], 20.0, places=3)
         self.assertAlmostEqual(dict(curves["slow_cold"][31])[2.2], 46.5, places=3)
         self.assertAlmostEqual(dict(curves["fast_hot"][3])[1.5], 15.0, places=3)
+        self.assertAlmostEqual(dict(curves["tt"][2])[2.2], 4.0, places=3)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:

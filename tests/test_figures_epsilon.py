@@ -37,7 +37,7 @@ def log(eps=None, extra=()):
     """Run log with epsilon 5 mV a code at 1.3 V, 4 at 1.5 V and 2 at 2.2 V unless given."""
     eps = eps or {}
     rows = ["Note: Starting dynamic gmin stepping", "hold 1.52489"]
-    for code in (3, 4, 16, 31):
+    for code in (2, 3, 4, 16, 31):
         for level, per_code in zip(LEVELS, (5, 4, 2)):
             rows.append(line(code, level, eps.get((code, level), per_code * code)))
     return "\n".join(rows + list(extra)) + "\n"
@@ -53,7 +53,7 @@ class Figures(unittest.TestCase):
         self.assertEqual([result["vds_1p3"], result["vds_1p5"], result["vds_2p2"]], [1.9, 1.8, 1.4])
 
     def test_worst_ratio_either_order(self):
-        first = epsilon.figures(epsilon.records(log({(3, 2.2): 7.5})))
+        first = epsilon.figures(epsilon.records(log({(2, 2.2): 5})))
         last = epsilon.figures(epsilon.records(log({(31, 2.2): 4 * 31 / 1.6})))
         self.assertAlmostEqual(first["ratio"], 1.6, places=3)
         self.assertAlmostEqual(last["ratio"], 1.6, places=3)
@@ -100,10 +100,12 @@ class Figures(unittest.TestCase):
         with self.assertRaises(MeasureError):
             epsilon.figures(epsilon.records(text))
 
-    def test_missing_code_3_fails(self):
-        text = "\n".join(row for row in log().splitlines() if not row.startswith("record code 3 "))
-        with self.assertRaises(MeasureError):
-            epsilon.figures(epsilon.records(text))
+    def test_missing_code_fails(self):
+        for code in (2, 3):
+            with self.subTest(code=code):
+                text = "\n".join(row for row in log().splitlines() if not row.startswith(f"record code {code} "))
+                with self.assertRaises(MeasureError):
+                    epsilon.figures(epsilon.records(text))
 
     def test_missing_log_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -112,8 +114,8 @@ class Figures(unittest.TestCase):
 
 
 def code_in_use_log(dark_mv=15.0, reference_dark_mv=14.0, lsb_mv=4.8):
-    rows = ["hold 1.32", line(3, 1.3, dark_mv), line(3, 1.5, 12.0), line(3, 2.2, 6.0),
-            "hold 1.52", line(3, 1.3, reference_dark_mv, "reference"), line(31, 1.3, 31 * lsb_mv, "reference")]
+    rows = ["hold 1.32", line(2, 1.3, dark_mv), line(2, 1.5, 12.0), line(2, 2.2, 6.0),
+            "hold 1.52", line(2, 1.3, reference_dark_mv, "reference"), line(31, 1.3, 31 * lsb_mv, "reference")]
     return "\n".join(rows) + "\n"
 
 
@@ -134,8 +136,8 @@ class CodeInUse(unittest.TestCase):
 
     def test_records_and_references_kept_apart(self):
         text = code_in_use_log(dark_mv=20.0, reference_dark_mv=10.0)
-        self.assertAlmostEqual(epsilon_mv_of(epsilon.records(text)[(3, 1.3)]), 20, places=3)
-        self.assertAlmostEqual(epsilon_mv_of(epsilon.records(text, "reference")[(3, 1.3)]), 10, places=3)
+        self.assertAlmostEqual(epsilon_mv_of(epsilon.records(text)[(2, 1.3)]), 20, places=3)
+        self.assertAlmostEqual(epsilon_mv_of(epsilon.records(text, "reference")[(2, 1.3)]), 10, places=3)
 
     def test_printed_holds_in_order(self):
         values = printed_from(epsilon_code_in_use, code_in_use_log())
@@ -154,7 +156,7 @@ class CodeInUse(unittest.TestCase):
             epsilon_code_in_use.figures(epsilon.records(text), epsilon.records(text, "reference"))
 
     def test_garbled_reference_fails(self):
-        text = code_in_use_log() + "reference code 3 background 1.3 trip nan sweep_end 1.386 vds 1.9\n"
+        text = code_in_use_log() + "reference code 2 background 1.3 trip nan sweep_end 1.374 vds 1.9\n"
         with self.assertRaises(MeasureError):
             epsilon.records(text, "reference")
 

@@ -7,6 +7,8 @@ from pathlib import Path
 from bronze_spot.measure import MeasureError
 
 PIXELS = 8
+# The codes that benches/epsilon.sp sweeps; code 2 is the code in use when code 0 holds.
+CODES = (2, 3, 4, 16, 31)
 RECORD = re.compile(r"(\w+) code (\S+) background (\S+) trip (\S+) sweep_end (\S+) vds (\S+)$")
 HOLD = re.compile(r"hold (\S+)$")
 
@@ -67,7 +69,7 @@ def missing(found, codes, levels):
         raise MeasureError(f"no record for code and background {absent}")
 
 
-def figures(found, codes=(3, 4, 16, 31), low=1.5, high=2.2, dark=1.3):
+def figures(found, codes=CODES, low=1.5, high=2.2, dark=1.3):
     missing(found, codes, (dark, low, high))
     result = {}
     ratios = []

@@ -2,7 +2,7 @@
 
 from bronze_spot.figures.epsilon import epsilon_mv, hold_levels, level_name, missing, read_log, records
 
-CODE = 3
+CODE = 2
 FULL_SCALE = 31
 LEVELS = (1.3, 1.5, 2.2)
 
