@@ -55,9 +55,9 @@ First review
    * - 7
      - With "plus two" after a search that returns the largest flagging code, the guard is one code, and a slow comparator at slow_cold removes it.
      - serious
-     - The code in use is the largest flagging code plus three, and object_any passes a two-flop synchroniser with 5 cycles a bit (see the second review, case 3).
-     - logic testbench against the channel model (dark frames with a threshold at each of 13 codes, 6 thresholds within noise of a code, 12 offset sets) and its planted fault guard_two_codes; calibration bench dark_no_object with mismatch
-     - yes: the logic testbench passes on both views with the model's tt record, the planted guard of two codes gives 14 failures, and dark_no_object holds in every mismatch sample at tt
+     - The code in use is the smallest holding code plus two, which is the largest flagging code plus three where some code flags (finding 34), and object_any passes a two-flop synchroniser with 5 cycles a bit (see the second review, case 3).
+     - logic testbench against the channel model (dark frames with a threshold at each code from 0 to 31 and none, 6 thresholds within noise of a code, 12 offset sets) and its planted fault guard_three_codes; calibration bench dark_no_object with mismatch
+     - yes: the logic testbench passes on both views with the model's tt record, the planted guard of three codes gives 27 failures, and dark_no_object holds in every mismatch sample at tt
    * - 8
      - cal_done rose with the final code, so a dark frame showed a false object while the comparators settled on it.
      - moderate
@@ -242,3 +242,9 @@ The build with the drawn slice was read and run as a whole in the same way. The 
      - Higher first-stage trip, lighter node, 3.2 fF feedback, biased second stage.
      - delay bench; release crossing at code 2
      - yes: 260 ns at slow_cold
+   * - 34
+     - With code 0 holding, the search never tried it and left code 3, not 2.
+     - minor
+     - The search counts flagging trials from code 0, then adds two.
+     - logic testbench, every smallest holding code
+     - yes: code 2 without mismatch

@@ -74,13 +74,13 @@ The slice bench steps the comparator node current of the extracted slice by +-1 
 
 ## Decision delay
 
-The delay bench runs whole, with the logic, at ss_hot_low (`signoff sim crossings/crossings.toml delay --corner ss_hot_low`, about 5 minutes). The calibration leaves code 3 there. Its slowest changes release the pixels that passed into a uniform row.
+The delay bench runs whole, with the logic, at ss_hot_low (`signoff sim crossings/crossings.toml delay --corner ss_hot_low`, 202 s in the last run). The calibration leaves code 2 there, since code 0 holds the dark frame. Its slowest changes release the pixels that passed into a uniform row. The first clamp's figures were taken when the calibration left code 3.
 
-| Change | First clamp (ns) | Lighter node, biased second stage (ns) |
+| Change | First clamp, code 3 (ns) | Lighter node, biased second stage, code 2 (ns) |
 |---|---|---|
-| high background to background only (1.8 V) | 570 | 210 |
-| object 150 mV above 2.2 V to 2.2 V alone | 560 | 230 |
-| worst of the eight changes | 570 | 230 |
+| high background to background only (1.8 V) | 570 | 280 |
+| object 150 mV above 2.2 V to 2.2 V alone | 560 | 260 |
+| worst of the eight changes | 570 | 280 |
 
 benches/release.sp times the second of those releases without the logic, with code 2 held, the least code that a calibration can leave. Its figures (bronze_spot/figures/release.py) run from the start of the input edge until the OR output and each pixel's win line gated by its obj, as the logic gates them, hold the new row's decision, on a 10 ns grid. It is run as `signoff sim crossings/crossings.toml release --corner CORNER`. The limit of the specification is 500 ns, from the input step to a valid winner output.
 
@@ -99,29 +99,29 @@ With the first clamp the same release took 640 ns at slow_cold, 700 ns at ss_hot
 
 ## Epsilon at the code in use
 
-The epsilon transistor's gate is at vdda (pdb), so epsilon and its LSB follow the analog supply, while calibration sets the code at one supply only. benches/epsilon_code_in_use.sp holds code 3, the result of a calibration at 3.3 V at tt, and measures its switching points against backgrounds of 1.3, 1.5 and 2.2 V with the held outputs of the epsilon bench, on the same row netlist (benches/epsilon_row.inc). In each run it also measures code 3 and code 31 at 1.3 V with vdda at 3.3 V, as the reference, after taking the hold level again at 3.3 V. The dark change is the epsilon at 1.3 V less that reference, in LSB at 3.3 V (code 31 at 1.3 V over 31, 4.827 mV). The switching points are interpolated to about 0.01 mV.
+The epsilon transistor's gate is at vdda (pdb), so epsilon and its LSB follow the analog supply, while calibration sets the code at one supply only. benches/epsilon_code_in_use.sp holds code 2, the result of a calibration at 3.3 V at tt without mismatch, and measures its switching points against backgrounds of 1.3, 1.5 and 2.2 V with the held outputs of the epsilon bench, on the same row netlist (benches/epsilon_row.inc). In each run it also measures code 2 and code 31 at 1.3 V with vdda at 3.3 V, as the reference, after taking the hold level again at 3.3 V. The dark change is the epsilon at 1.3 V less that reference, in LSB at 3.3 V (code 31 at 1.3 V over 31, 4.827 mV). The switching points are interpolated to about 0.01 mV.
 
-The run is `signoff sim -j 2 crossings/crossings.toml epsilon_code_in_use --corner tt --at vdd=3.0,3.3,3.6`, on the extracted slice, 24 to 30 s a run. Every operating point converged by gmin stepping.
+The run is `signoff sim -j 3 crossings/crossings.toml epsilon_code_in_use --corner tt --at vdd=3.0,3.3,3.6`, on the extracted slice, 26 to 27 s a run. Every operating point converged by gmin stepping.
 
 | vdda (V) | Hold level (V) | Epsilon at 1.3 V (mV) | Epsilon at 1.5 V (mV) | Epsilon at 2.2 V (mV) | Dark change (LSB) |
 |---|---|---|---|---|---|
-| 3.0 | 1.393 | 12.38 | 10.19 | 5.07 | -0.84 |
-| 3.3 | 1.687 | 16.43 | 13.89 | 7.59 | 0 |
-| 3.6 | 1.978 | 20.83 | 17.98 | 10.61 | +0.91 |
+| 3.0 | 1.393 | 8.41 | 7.04 | 3.96 | -0.56 |
+| 3.3 | 1.687 | 11.12 | 9.53 | 5.72 | 0 |
+| 3.6 | 1.978 | 14.06 | 12.28 | 7.81 | +0.61 |
 
-Epsilon at the code in use moves by about a quarter for 0.3 V of vdda, so a supply that falls after calibration takes up to 0.84 LSB off the guard of three codes above the largest flagging code. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.69 (3.6 V).
+Epsilon at code 2 moves by about a quarter for 0.3 V of vdda, and a fall to 3.0 V after calibration takes 0.56 LSB off it. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.57 (3.6 V).
 
 ## Epsilon
 
-The epsilon bench holds pixel 0's copy and unit outputs at the comparator's balance level and takes the switching point where the copy's current equals the unit's, against backgrounds of 1.3, 1.5 and 2.2 V at codes 3, 4, 16 and 31. It gives epsilon_adaptation as the least ratio of epsilon at 1.5 V over 2.2 V, and also prints V_DS of the epsilon transistor and the LSB at 1.3 V. The specification's limit on the ratio is 1.5, and the plan keeps the LSB between 4 and 6 mV. The runs are `signoff sim -j 3 crossings/crossings.toml epsilon --corner slow_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives,shifter_low_high,shifter_high_low`, on the extracted slice, 38 to 56 s a run. Every operating point converged by gmin stepping, with no transient fallback. The comparator with the lighter node balances about 0.15 V higher than the first clamp, and that hold level lowered each ratio by 0.03 to 0.06.
+The epsilon bench holds pixel 0's copy and unit outputs at the comparator's balance level and takes the switching point where the copy's current equals the unit's, against backgrounds of 1.3, 1.5 and 2.2 V at codes 2, 3, 4, 16 and 31. It gives epsilon_adaptation as the least ratio of epsilon at 1.5 V over 2.2 V, and also prints V_DS of the epsilon transistor and the LSB at 1.3 V. The specification's limit on the ratio is 1.5, and the plan keeps the LSB between 4 and 6 mV. The runs are `signoff sim -j 3 crossings/crossings.toml epsilon --corner slow_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives,shifter_low_high,shifter_high_low`, on the extracted slice, 39 to 57 s a run. Every operating point converged by gmin stepping, with no transient fallback. The comparator with the lighter node balances about 0.15 V higher than the first clamp, and that hold level lowered each ratio by 0.03 to 0.06.
 
-| Corner | Ratio, least (code) | Epsilon at code 3, 1.5 V (mV) | LSB at 1.3 V (mV) | V_DS at 1.3 and 2.2 V (V) | Hold level (V) | Result |
+| Corner | Ratio, least (code) | Epsilon at code 2, 1.5 V (mV) | LSB at 1.3 V (mV) | V_DS at 1.3 and 2.2 V (V) | Hold level (V) | Result |
 |---|---|---|---|---|---|---|
-| slow_cold | 2.103 (3) | 12.63 | 4.53 | 1.579, 1.068 | 1.227 | pass |
-| fast_hot_low | 1.956 (3) | 10.04 | 3.04 | 1.715, 1.208 | 1.536 | pass; LSB below the plan |
-| ss_bcs_passives | 1.875 (3) | 11.91 | 4.18 | 1.897, 1.390 | 1.516 | pass |
-| ff_wcs_passives | 1.782 (3) | 16.21 | 5.58 | 1.894, 1.373 | 1.847 | pass |
-| shifter_low_high | 1.694 (3) | 17.98 | 6.14 | 2.151, 1.631 | 1.978 | pass; LSB above the plan |
-| shifter_high_low | 2.012 (3) | 10.19 | 3.62 | 1.647, 1.137 | 1.393 | pass; LSB below the plan |
+| slow_cold | 1.831 (2) | 8.60 | 4.53 | 1.579, 1.068 | 1.227 | pass |
+| fast_hot_low | 1.789 (2) | 7.50 | 3.04 | 1.715, 1.208 | 1.536 | pass; LSB below the plan |
+| ss_bcs_passives | 1.724 (2) | 8.15 | 4.18 | 1.897, 1.390 | 1.516 | pass |
+| ff_wcs_passives | 1.605 (2) | 11.17 | 5.58 | 1.894, 1.373 | 1.847 | pass |
+| shifter_low_high | 1.573 (2) | 12.28 | 6.14 | 2.151, 1.631 | 1.978 | pass; LSB above the plan |
+| shifter_high_low | 1.775 (2) | 7.04 | 3.62 | 1.647, 1.137 | 1.393 | pass; LSB below the plan |
 
-Code 3 gives the least ratio at every crossing. The LSB follows vdda, because the epsilon transistor's gate is at vdda, so it leaves the plan's 4 to 6 mV at the low and high analog supply with the opposite process. No row of the specification bounds it, and calibration sets the code at the supply in use. The flip sweep of the bench before found no operating point for code 16 at 2.2 V at ss_bcs_passives. The held outputs measure that point (25.28 mV), and the note on the epsilon sweeps compares both methods there.
+Code 2 gives the least ratio at every crossing. The LSB follows vdda, because the epsilon transistor's gate is at vdda, so it leaves the plan's 4 to 6 mV at the low and high analog supply with the opposite process. No row of the specification bounds it, and calibration sets the code at the supply in use. The flip sweep of the bench before found no operating point for code 16 at 2.2 V at ss_bcs_passives. The held outputs measure that point (25.28 mV), and the note on the epsilon sweeps compares both methods there.

@@ -62,12 +62,12 @@ Every figure below was simulated at three corners, which move process, supplies 
 
 The channel is held in power-down while pd is high. Bias, mirrors, WTA and DAC are off, obj is forced low, and the logic's clock is gated except for the pd synchroniser. The logic holds winner and passed low and no_object high.
 
-When pd falls, the analog part is released at once through level_up, and the bias settles within the wake wait. The logic synchronises pd on two clock edges and then runs a 5-bit successive-approximation search on the dark frame. A trial keeps its bit when it flags an object, so the search ends on the largest code that flags. The code in use is that code plus three, held at 31, which is the smallest code that holds no_object plus two codes of guard. When code 31 still flags, cal_fail is asserted with cal_done. After cal_done the clock stays gated until the next power-down, and a new calibration needs a pd cycle.
+When pd falls, the analog part is released at once through level_up, and the bias settles within the wake wait. The logic synchronises pd on two clock edges and then runs a 5-bit successive-approximation search on the dark frame. It finds the smallest code that holds no_object, and the code in use is that code plus two codes of guard, held at 31, so code 2 when code 0 holds. Codes 29 and 30 are not tried, since a smallest holding code of 29, 30 or 31 gives code 31 either way. When code 31 still flags, cal_fail is asserted with cal_done and code 31 is in use. After cal_done the clock stays gated until the next power-down, and a new calibration needs a pd cycle.
 
 | Clock edge after pd falls | Time at 2 MHz, about | Action |
 |---|---|---|
 | 1, 2 | 0.5, 1.0 us | pd synchroniser, then the gated clock is enabled |
-| 3 | 1.5 us | first trial (code 16) applied while the bias starts |
+| 3 | 1.5 us | first trial (code 15) applied while the bias starts |
 | 10, 15, 20, 25 | 5.0 to 12.5 us | bits 4 to 1 decided, next trial applied |
 | 28 | 14.0 us | object_any sampled for the last trial |
 | 30 | 15.0 us | bit 0 decided, code in use applied |

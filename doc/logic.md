@@ -18,16 +18,16 @@ The clock gate is the kit's sg13g2_lgcp_1, instantiated as `clock_gate` in chann
 
 Only the two flops of the pd synchroniser see the free-running clock. They release the rest of the logic on the second clock edge after pd falls. The rest runs from the gated clock, which is enabled from then until cal_done, so the clock net is quiet in power-down and once the code is in use. The other flops' clear is released while their clock is stopped, so only the pd synchroniser sees pd fall close to a clock edge.
 
-The search is a 5-bit successive approximation on the dark frame. A trial code is placed on code[4:0]. When its trial flags an object, a bit is kept, so the search ends on the largest code that still flags (c_f). The first trial (code 16) is applied on the first gated edge, while the bias still starts, and is read 3.5 us or more after pd falls.
+The search is a 5-bit successive approximation on the dark frame for the smallest code that holds no_object (c_h). Its register counts the trial codes that flag: register value r places trial code r - 1 on code[4:0] for r up to 29, and code 31 for r of 30 and 31. When a trial flags an object, its bit is kept, so the register ends on c_h, or on 29 when c_h is 29, 30 or 31. Codes 29 and 30 are never tried, since a c_h of 29, 30 or 31 gives code 31 in use either way; five trials then tell apart all the outcomes that differ: c_h from 0 to 28, 29 to 31, and no holding code. The first trial (register 16, code 15) is applied on the first gated edge, while the bias still starts, and is read 3.5 us or more after pd falls.
 
 Each bit takes 5 clock cycles. A trial is applied on one decision edge, the first flop of the object_any synchroniser samples three edges later, and the decision follows two edges after that. The comparators therefore get 1.5 us less the level_up delay, about 1.4 us, to settle on a trial. With 4 cycles a bit the same plain two-flop synchroniser would leave about 0.9 us. At slow_cold one LSB needs about 650 ns to move the comparator node to its trip point (an estimate of 46 nA into 20 fF), and level_up adds up to 100 ns, so 4 cycles would leave little margin. A trial that has not settled reads "holds", which errs on the unsafe side. Reading the first trial during the wake wait keeps the whole calibration at 32 cycles.
 
-The code in use is c_f + 3, held at 31, which is the smallest holding code plus two. When no trial flags, c_f reads as 0 and the code in use is 3. When code 31 still flags, cal_fail is set together with cal_done. cal_done rises two cycles after the code in use is applied, to give the level shifters and the comparators time on the final code.
+The code in use is c_h + 2, held at 31. When no trial flags, code 0 holds and the code in use is 2. When code 31 still flags (register 30 or 31), the code in use is 31 and cal_fail is set together with cal_done. cal_done rises two cycles after the code in use is applied, to give the level shifters and the comparators time on the final code.
 
 | Clock edge after pd falls | Action |
 |---|---|
 | 1, 2 | pd synchroniser, then the gated clock is enabled |
-| 3 | trial code 16 |
+| 3 | first trial (register 16, code 15) |
 | 10, 15, 20, 25 | bits 4 to 1 decided, next trial applied |
 | 30 | bit 0 decided, code in use applied |
 | 32 | cal_done (and cal_fail), then the gated clock stops |
@@ -127,7 +127,7 @@ The committed file was generated from the model bench's record at tt (`signoff s
 
 ### Expected decisions
 
-The code in use is the largest code at which some pixel of the dark frame flags, plus three, held at 31, and cal_fail is set when code 31 still flags. A trial in which a pixel's margin lies within five sigmas of comparator noise (2.4 mV with the model's tt record) may read either way, and the search may then end on either side of that code. Every other trial is exact, so the code is checked exactly unless a trial was within noise.
+The code in use is the smallest code at which no pixel of the dark frame flags, plus two, held at 31, and cal_fail is set when code 31 still flags. A trial in which a pixel's margin lies within five sigmas of comparator noise (2.4 mV with the model's tt record) may read either way, and the smallest holding code may then lie on either side of that code. Every other trial is exact, so the code is checked exactly unless a trial was within noise.
 
 In run mode a pixel within one code of its threshold at the code in use may pass or not. Every other pixel's decision is exact. The winner must be the leftmost of the passing cells that tie with the top one, where the tie follows from the model without noise. A cell within 5 mV of the tie window's edge, or of the top, lets any such cell win, and the bench counts those rows.
 
@@ -136,7 +136,7 @@ In run mode a pixel within one code of its threshold at the code in use may pass
 | Case | Count | What it checks |
 |---|---|---|
 | power-up from unknown flops | 1 | every flop, the clock gate's latch and the inputs start unknown, and pd rises before the first clock edge; no output is unknown or shows a decision at once and over 20 cycles, and a calibration at threshold 12 follows |
-| threshold 0, 1, 2, 3, 6, 8, 16, 17, 28, 29, 30, 31 | 12 | a dark frame with one pixel raised so that it flags up to one code below the threshold, which gives codes 3, 3, 4, 5, 8, 10, 18, 19, 30, 31, 31, 31, with pd released at a different clock phase each time |
+| threshold 0 to 31 | 32 | a dark frame with one pixel raised so that it flags up to one code below the threshold and holds from the threshold on (at threshold 0 it flags at no code), which gives codes 2 to 30 for thresholds 0 to 28 and code 31 from 29 on, with pd released at one of 13 clock phases |
 | no threshold, code 31 flags | 1 | code 31 and cal_fail with cal_done |
 | threshold at code 1.02, 4.00, 27.98, 28.02, 30.98, 31.02 | 6 | a pixel whose threshold lies within noise of a code, near the code where the code in use reaches 31 and near cal_fail, with either neighbouring outcome accepted, then 10 clear and 4 near-threshold rows |
 | one pixel at 1.5 V on the dark frame | 1 | every code flags, which gives code 31 and cal_fail, then 10 clear and 4 near-threshold rows |
@@ -149,7 +149,7 @@ In run mode a pixel within one code of its threshold at the code in use may pass
 
 A clear row has zero to three spots between 30 mV above a background and 2.4 V, on a background of 1.3 to 2.2 V with 10 mV of spread. It is redrawn until no pixel is within one code of its threshold and the winner leads the next passing cell by 30 mV. A near-threshold row places one spot's margin evenly within one code of its threshold, on a background that the filter clearly holds. Each calibrated case with a model row also checks its own dark frame in run mode.
 
-Every calibration also checks that the outputs hold until cal_done, that cal_done comes within 16.5 us and at least two cycles after the final code, and that the gated clock is quiet in power-down and after cal_done. The power-up, threshold and pd cases end with random lines that check the output qualification (570 rows in all).
+Every calibration also checks that the outputs hold until cal_done, that cal_done comes within 16.5 us and at least two cycles after the final code, and that the gated clock is quiet in power-down and after cal_done. The power-up, threshold and pd cases end with random lines that check the output qualification (1,370 rows in all).
 
 Icarus starts every flop and latch as unknown, and on the gate netlist an output that is known from an unknown start is known, and the same, from any start. The power-up case therefore stands for every random start state, without drawing any.
 
@@ -157,18 +157,18 @@ Icarus starts every flop and latch as unknown, and on the gate netlist an output
 
 The bench prints one line per case, `pass` or `MISS` with its number of failures, then the model counts, `failures = N` and `reset_unknowns = N`. reset_unknowns counts unknown outputs in the power-up case. `make logic-test` fails unless both are 0 on both views, and bronze_spot/logic_bench.py gives the sign-off the worse view of each. A case that misses stays in the list.
 
-With the model's tt record both views gave the same counts (`make logic-test` in the CI run on 8cb99c8):
+With the model's tt record both views gave the same counts (`make logic-test` on the search for the smallest holding code, 2026-12-25):
 
 | Count | Value |
 |---|---|
-| cases | 44 passed, 0 missed |
-| calibrations against the model | 37, of which 26 had a trial within noise and 3 ended one code off the noiseless result |
-| clear rows | 550, 489 with an object |
-| near-threshold rows | 124, 62 passed, 9 decided against the noiseless model |
+| cases | 64 passed, 0 missed |
+| calibrations against the model | 57, of which 34 had a trial within noise and 5 ended one code off the noiseless result |
+| clear rows | 550, 497 with an object |
+| near-threshold rows | 124, 67 passed, 7 decided against the noiseless model |
 | tie rows on the matched channel | 48 |
 | rows with a WTA decision within noise | 0 |
 | failures, reset_unknowns | 0, 0 |
 
 ### Planted fault
 
-tests/faults/guard_two_codes.patch sets the guard of calibration_search to two codes, as if the search ended on the smallest holding code. The [[fault]] entry guard_two_codes expects it to fail the logic_bench row. On a copy of the project with the patch applied, `make -s logic-bench` printed `failures = 26` and `reset_unknowns = 0` with the first stand-in tables, and `failures = 14` and `reset_unknowns = 0` with the model's tt record. Every calibration whose largest flagging code is 28 or less ends one code low, and fails wherever no trial was within noise.
+tests/faults/guard_three_codes.patch sets the guard of calibration_search to three codes, as a guard counted above the largest flagging code would be, while the search ends on the smallest holding code. The [[fault]] entry guard_three_codes expects it to fail the logic_bench row. On a copy of the project with the patch applied, `make -s logic-bench` printed `failures = 27` and `reset_unknowns = 0` with the model's tt record, and 27 cases missed. Every calibration whose smallest holding code is 28 or less ends one code high, and fails wherever no trial was within noise.

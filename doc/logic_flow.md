@@ -14,7 +14,7 @@ The flow synthesises rtl/ itself (Yosys with the slang front end), so the routed
 | CORNERS | slow fast | the flow repairs at both ends |
 | SLOW_LIB_FILES | sg13g2_stdcell_slow_1p08V_125C.lib | the kit's slow 1.2 V-class view, from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib |
 | FAST_LIB_FILES | sg13g2_stdcell_fast_1p32V_m40C.lib | the kit's fast 1.2 V-class view, from the same folder |
-| CORE_UTILIZATION | 40 % | a core of 78 by 76 um for about 170 synthesised cells |
+| CORE_UTILIZATION | 40 % | a core of 83 by 79 um for about 220 synthesised cells |
 | PLACE_DENSITY | 0.60 | |
 | MAKE_TRACKS | flow/make_tracks.tcl | pitch 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the cells' grid |
 | FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 on Metal2 to Metal5 |
@@ -51,19 +51,19 @@ flow_report refuses a missing report, a report of the other corner, a missing se
 
 ## Results
 
-The figures come from `signoff sim signoff/bronze_spot.toml flow --corner tt --out build/signoff/flow` on 2026-12-24, on the routed layout with its extracted parasitics.
+The figures come from `signoff sim signoff/bronze_spot.toml flow --corner tt` on 2026-12-25, on the routed layout with its extracted parasitics.
 
 | Row | Limit | Figure | Worst path |
 |---|---|---|---|
 | flow_routing | at most 0 | 0 | |
-| flow_slack_slow | at least 0 ns | 0.369 ns | hold, cal_fail flop to itself |
-| flow_slack_fast | at least 0 ns | 0.128 ns | hold, cal_fail flop to itself |
+| flow_slack_slow | at least 0 ns | 0.368 ns | hold, countdown[0] flop to itself |
+| flow_slack_fast | at least 0 ns | 0.123 ns | hold, countdown[0] flop to itself |
 
-The worst setup slack is 7.566 ns at the slow corner, from the cal_done flop to winner[2] against the 10 ns bound. The flow's own last report gave 7.566 ns for setup and 0.125 ns for hold over both corners. The block has 241 cells (20 flops, the clock gate, 13 clock buffers and 59 buffers from port buffering and repair) and 830 fill cells in a core of 5,879 um2 and a die of 113 um square. The detailed router reached no violation in its fourth pass.
+The worst setup slack is 7.593 ns at the slow corner, from the cal_done flop to winner[2] against the 10 ns bound. The flow's own last report gave 7.593 ns for setup and 0.120 ns for hold over both corners. The block has 259 cells (25 flops, the clock gate, 13 clock buffers and 61 buffers from port buffering and repair) and 922 fill cells in a core of 6,592 um2 and a die of 119 um square. The detailed router reached no violation in its fourth pass.
 
-Two runs of that command took 102 s and 119 s of wall time and 108 s and 125 s of CPU time (user and system) on one core, while the machine's load average stood between 0.5 and 2.1 on its 8 cores. Detailed routing took 33 s of a run and global routing 10 s. The flow alone, run by hand with NUM_CORES = 2, took 86 s and gave the same databases, step by step.
+Two earlier runs of the logic with 20 flops (`signoff sim signoff/bronze_spot.toml flow --corner tt --out build/signoff/flow`, 2026-12-24) took 102 s and 119 s of wall time and 108 s and 125 s of CPU time (user and system) on one core, while the machine's load average stood between 0.5 and 2.1 on its 8 cores. Detailed routing took 33 s of a run and global routing 10 s. The flow alone, run by hand with NUM_CORES = 2, took 86 s and gave the same databases, step by step.
 
-The routed netlist also passed the logic testbench once, outside the bench, with 24 cases passed and no unknowns after reset (`iverilog -g2012 -s channel_logic_tb` on the kit's cell models, 6_final.v and tests/logic/channel_logic_tb.sv).
+The routed netlist of that run also passed the logic testbench once, outside the bench, with 64 cases passed and no unknowns after reset (`iverilog -g2012 -s channel_logic_tb` on the kit's cell models, 6_final.v and tests/logic/channel_logic_tb.sv).
 
 ## What is left out
 

@@ -6,10 +6,10 @@ The model in bronze_spot/model.py predicts each pixel's filter switching point, 
 
 | Deck | Circuit | What it gives |
 |---|---|---|
-| switch | filter row (level_up, bias, vtoi, average, eps_dac) with slices on pixels 1 to 7, pixel 0's copy and unit held | the comparator's balance level, the bank and replica levels, and pixel 0's switching point on transistors at codes 3 and 16, backgrounds 1.3 to 2.2 V in 50 mV steps |
+| switch | filter row (level_up, bias, vtoi, average, eps_dac) with slices on pixels 1 to 7, pixel 0's copy and unit held | the comparator's balance level, the bank and replica levels, and pixel 0's switching point on transistors at codes 2 and 16, backgrounds 1.3 to 2.2 V in 50 mV steps |
 | vtoi | bias and one vtoi, outputs held at the levels of the switch deck, input 1.25 to 3.0 V | I_cmp(V), I_bank(V), I_rep(V), and gm/I of the input device and the four PMOS |
 | average | bias, average and eps_dac, the copies' sum S as a source and the replica's half copies as a CCCS of it, units held | I_unit(S, c) and I_eps(S, c) for all 32 codes, gm/I of a unit and of the DAC diode |
-| noise0, noise1 | filter row with pixel 0's copy and unit on one slice, the node sensed by 10 MOhm to the balance level, pixel 0 at its modelled switching point, code 3 | input-referred noise density at 1.3 V and 2.2 V (Sparse, since KLU breaks .noise) |
+| noise0, noise1 | filter row with pixel 0's copy and unit on one slice, the node sensed by 10 MOhm to the balance level, pixel 0 at its modelled switching point, code 2 | input-referred noise density at 1.3 V and 2.2 V (Sparse, since KLU breaks .noise) |
 | resistor | one rppd of the V-to-I size at 10 uA | its noise at 10 MHz against 4kTR, so that a silent resistor stops the bench |
 | wta | eight wta_cell schematics on one common node (the cell is drawn inside the slice), lead on cell 0 | gm/I of the input device (n U_T) and of the load, copy and sink |
 
@@ -30,7 +30,7 @@ Mismatch is drawn for every device that sets a pixel's threshold, with the kit's
 
 with c_k and b_k the errors of its comparator and bank copies against its diode, u_k its unit against the mean of the eight bank units, and d the DAC's error. The cascodes are left out. The threshold error of pixel k is its margin at the nominal switching point over the filter's transconductance d(surplus)/dV_0.
 
-The calibration is the logic's search, run on each of 100,000 seeded rows: a trial code is kept where some pixel passes on the dark frame with a fresh noise draw, and the code in use is the largest kept code plus three, held at 31. A false object is a pixel that passes on a later dark frame, again with fresh noise.
+The calibration is the logic's search, run on each of 100,000 seeded rows. Its register counts the trial codes at which some pixel passes on the dark frame with a fresh noise draw (register r tries code r - 1 up to 29, and code 31 above), so it ends on the smallest holding code, and the code in use is that plus two, held at 31. Code 2, the code in use on a channel without mismatch, is where the switching point, the threshold errors and the noise are taken. A false object is a pixel that passes on a later dark frame, again with fresh noise.
 
 The WTA's common node splits the summed tail as exp(V_k/(n U_T)), so against N equal runner-ups the winner needs a lead of n U_T ln(N f/(1 - f)), where f = 0.275 is the sink's share of the tail. The offset adds 3 sqrt(2) sigma, with sigma from the input device and the load, copy and sink referred through n U_T.
 
