@@ -42,7 +42,7 @@ The delays do not follow the corner. At slow_cold the cells at transistor level 
 
 tests/test_logic_xspice.py checks the mapping of a small hand-written netlist and Liberty file in tests/cases/logic_xspice (ports, bridges, primitives, delays, the outside load of an output port, the clear rule, unknown start), that an unknown cell, a garbled netlist, a garbled or missing Liberty file, an undriven net and an output port that also feeds the logic fail, and that every gate of the mapping gives the kit's Liberty function on all its inputs.
 
-tests/test_logic_release.py runs tests/logic/obj_release.sp in ngspice on logic_xspice at tt (bench buffers at transistor level, 50 MHz clock, KLU). After a calibration on a dark frame it sets obj0 and obj3 high, then drops obj3 and, 40 ps later, obj0. It requires code 3 at cal_done, both passed lines to rise and fall once, each within 1 ns of its obj line, winner3 to follow, no_object high at the end, and at least one rolled-back step in the run.
+tests/test_logic_release.py runs tests/logic/obj_release.sp in ngspice on logic_xspice at tt (bench buffers at transistor level, 50 MHz clock, KLU). After a calibration on a dark frame it sets obj0 and obj3 high, then drops obj3 and, 40 ps later, obj0. It requires code 2 at cal_done (no trial flags on the dark frame, so code 0 holds), both passed lines to rise and fall once, each within 1 ns of its obj line, winner3 to follow, no_object high at the end, and at least one rolled-back step in the run.
 
 ## Runs
 
@@ -52,8 +52,12 @@ All runs have no mismatch, method=gear and KLU. The obj_release deck runs the lo
 
 `python3 tests/test_logic_release.py VIEW NAME [--options cshunt=2f] [--folder DIR]` runs tests/logic/obj_release.sp at tt on any view and prints its edges. obj0 falls 40 ps after obj3 in every run.
 
+The first two rows ran on the search for the smallest holding code, 2026-12-25. The other rows ran on the search before it, which tried codes 16, 8, 4, 2 and 1 and left code 3 on the dark frame.
+
 | View | passed0 and passed3 | code at cal_done | Rolled-back steps | Analysis time |
 |---|---|---|---|---|
+| logic_xspice | both fall, 332 ps and 321 ps after their obj line | 2 | 1723 | 7.8 s |
+| logic_tr, with cshunt=2f | both fall, 313 ps and 303 ps after their obj line | 2 | 5594 | 842 s |
 | logic_xspice | both fall, 329 ps and 318 ps after their obj line | 3 | 1728 | 7.1 s |
 | logic_xspice, first version | both fall, 252 ps and 254 ps after their obj line | 3 | 2519 | 30.6 s |
 | logic_cosim (d_cosim) | both fall, 242 ps and 232 ps after their obj line | 3 | 2425 | 34.6 s |
@@ -61,7 +65,7 @@ All runs have no mismatch, method=gear and KLU. The obj_release deck runs the lo
 
 d_cosim lost nothing here. Its loss needs an Icarus output made inside a step that ngspice then rejects, and the short deck did not produce one, although it rolled back 2425 steps. The test therefore guards the XSPICE view. It cannot show d_cosim's fault.
 
-Against logic_tr the XSPICE view has the same final states and the same edges on every output (`python3 -m bronze_spot.logic_edges`, tolerance 300 ps, worst skew 173 ps). Its clocked outputs (code and cal_done) come about 170 ps early. Part of that is the 2 fF that cshunt adds to every node of logic_tr. The first version gave the same result, with its clocked outputs 206 to 226 ps early and its decisions 42 to 100 ps early, and its logic_tr run took 516 s.
+Against logic_tr the XSPICE view has the same final states and the same edges on every output (`python3 -m bronze_spot.logic_edges`, tolerance 300 ps, worst skew 194 ps on the search for the smallest holding code and 173 ps on the search before it). Its clocked outputs (code and cal_done) come about 170 ps early. Part of that is the 2 fF that cshunt adds to every node of logic_tr. The first version gave the same result, with its clocked outputs 206 to 226 ps early and its decisions 42 to 100 ps early, and its logic_tr run took 516 s.
 
 ### Whole channel at slow_cold
 
