@@ -33,7 +33,7 @@ First review
      - serious
      - Cascoded bank and unit outputs, with l = 1 um cascodes (see the note on the epsilon ratio lost to short cascodes).
      - epsilon bench at code 4 at every corner
-     - ratio at code 4 of 1.921 at tt, 2.260 at slow_cold and 1.745 at fast_hot, and 1.832, 2.103 and 1.695 at code 3, with the epsilon bench's held outputs in the whole .ci/run of the README's results
+     - ratio at code 4 of 1.921 at tt, 2.260 at slow_cold and 1.745 at fast_hot, 1.832, 2.103 and 1.695 at code 3, and 1.665, 1.831 and 1.607 at code 2, with the epsilon bench's held outputs in the whole .ci/run of the README's results
    * - 4
      - The epsilon transistor's reference followed neither vdda nor the bank's V_T, so its V_DS goes negative at slow_cold and every code flags.
      - serious
@@ -51,7 +51,7 @@ First review
      - serious
      - The logic gates its own clock with sg13g2_lgcp_1, and only the pd synchroniser stays clocked.
      - powerdown bench with clk running, logic at transistor level
-     - yes: 1.27 uA at fast_hot against 2 uA
+     - yes: 1.641 uA at fast_hot against 2 uA
    * - 7
      - With "plus two" after a search that returns the largest flagging code, the guard is one code, and a slow comparator at slow_cold removes it.
      - serious
@@ -165,13 +165,13 @@ The first build was then read and run as a whole, on this machine. Its findings 
      - moderate
      - The start-up's sense node had no DC path, and the bias now has a weak sink on it. The WTA source in a cell whose gating switch is open had none either, and the switch now parks it with a 0.15 uA keeper on vbn, drawn in the slice. The epsilon bench no longer sweeps through the comparator's fold: it holds pixel 0's copy and unit outputs and takes the switching point where their currents are equal, without rshunt. The wta deck keeps rshunt 1 TOhm, which its operating points at slow_cold still need with the keeper. With KLU a failed step could leave NaN in every node. The keeper cured that in the nominal calibration run but not in mismatch samples at slow_cold, so the long benches keep chgtol 1e-15 and start from zero with a supply ramp instead of an operating point in power-down, and say so (see the notes on the start-up sense node, the epsilon sweeps, the WTA operating points and the long benches' stop).
      - every bench's log; the epsilon bench at every corner
-     - yes: in the whole .ci/run every run went through, with the calibration rows met in all 15 runs, decision_delay 260 ns at slow_cold and epsilon_adaptation 1.695 at worst (fast_hot, code 3). No run's log reports a transient operating point or 'timestep too small'
+     - yes: in the whole .ci/run every run went through, with the calibration rows met in all 15 runs, decision_delay 320 ns at slow_cold and epsilon_adaptation 1.607 at worst (fast_hot, code 2). No run's log reports a transient operating point or 'timestep too small'
    * - 16
      - The epsilon transistor's gate is at vdda, so epsilon follows the analog supply, and how far it moves over 3.0 to 3.6 V after a calibration at 3.3 V was not known.
      - moderate
      - The crossings run epsilon at the code in use against vdda at tt.
      - the crossings record
-     - at code 3 at tt, dark epsilon moves by -0.84 LSB at 3.0 V and +0.91 LSB at 3.6 V against 3.3 V (crossings record); the datasheet is not written yet
+     - at code 2 at tt, dark epsilon moves by -0.56 LSB at 3.0 V and +0.61 LSB at 3.6 V against 3.3 V (crossings record)
    * - 17
      - Ties wider than three gave no winner, because the shared tail current in each cell fell below the 1.1 uA sink. A spot saturated at 2.4 V over five pixels failed the same way.
      - serious
@@ -229,7 +229,7 @@ The build with the drawn slice was read and run as a whole in the same way. The 
      - moderate
      - The epsilon bench includes code 3.
      - the epsilon bench
-     - yes: code 3 sets the least ratio at every corner, 1.695 at worst (fast_hot)
+     - yes: with code 2 measured too, code 2 sets the least ratio at every corner, 1.607 at worst (fast_hot)
    * - 30
      - Holding the comparator node with one source measures the clamp followers, not the mirrors, so the switching point has no zero crossing there.
      - serious
@@ -241,7 +241,7 @@ The build with the drawn slice was read and run as a whole in the same way. The 
      - serious
      - Higher first-stage trip, lighter node, 3.2 fF feedback, biased second stage.
      - delay bench; release crossing at code 2
-     - yes: 260 ns at slow_cold
+     - yes: 320 ns at slow_cold, at code 2
    * - 34
      - With code 0 holding, the search never tried it and left code 3, not 2.
      - minor

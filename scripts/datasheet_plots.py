@@ -53,12 +53,14 @@ def plot_epsilon(curves, path, run, source):
             axis.plot(backgrounds, values, marker="o", color=CODE_COLOURS.get(code), label=f"code {code}")
         axis.set_title(corner, fontsize=9)
         axis.set_yscale("log")
+        axis.set_ylim(3, 500)
         axis.set_yticks([5, 10, 20, 50, 100, 200], ["5", "10", "20", "50", "100", "200"])
         axis.set_xticks([1.3, 1.5, 2.2])
         axis.set_xlabel("background (V)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("epsilon over the row average (mV)")
-    axes[-1].legend(fontsize=7)
+    # Above the highest code's curve, which the upper limit leaves free
+    axes[-1].legend(fontsize=7, loc="upper right")
     figure.suptitle("Epsilon against background at each trim code", fontsize=10)
     save(figure, path, run, source)
 

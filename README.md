@@ -14,7 +14,7 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone of commit b911ff0 with an empty HOME (2026-12-25, `signoff run signoff/bronze_spot.toml` and `signoff run signoff/slice.toml`, both SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 29.1 minutes and its benches 207.9 CPU minutes, on a machine as slow as in the slowest run before. A second whole run on commit 26327b9, with the same figures, took 31.0 minutes, over the 30-minute aim (see the CPU time note in doc/). The datasheet in doc/ gives the same results with their curves.
+The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone of commit bbacb59 with an empty HOME (2026-12-25, `signoff run signoff/bronze_spot.toml` and `signoff run signoff/slice.toml`, both SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 28.4 minutes and its benches 206.5 CPU minutes. An earlier whole run on commit 26327b9 took 31.0 minutes, over the 30-minute aim (see the CPU time note in doc/). The datasheet in doc/ gives the same results with their curves.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -23,20 +23,20 @@ The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn
 | bright_spot (2.4 V spot on a dark row) | at least 1 | 1 | every corner | extracted slice | met |
 | winner lead needed, with mismatch | at most 60 mV | 46 mV | fast_hot sample 1 | extracted slice | met; 2 mV sweep steps |
 | winner lead needed, stretch | at most 40 mV | 46 mV | fast_hot sample 1 | extracted slice | missed (stretch); 30 mV at best |
-| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.695 | fast_hot, code 3 | extracted slice | met; LSB at 1.3 V 4.53 to 5.08 mV |
+| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.607 | fast_hot, code 2 | extracted slice | met; LSB at 1.3 V 4.53 to 5.08 mV |
 | no_object on a dark frame, with mismatch | 1 | 1 | every sample | extracted slice | met |
 | objects passing at 1.5 V and at 2.2 V, with mismatch | 8, 8 | 8, 8 | every sample | extracted slice | met; at 2.2 V one or two background pixels passed beside the object too in 9 of the 15 runs (tt 3, slow_cold 4, fast_hot 2), which the row does not count |
-| decision delay | at most 500 ns | 260 ns | slow_cold | extracted slice | met; the bench has no mismatch samples; worst change an object at a 2.2 V background to that background alone; 230 ns at ss MOS, 3.0 V and 85 C, outside CI |
+| decision delay | at most 500 ns | 320 ns | slow_cold | extracted slice | met at code 2, the code in use without mismatch; the bench has no mismatch samples; worst change the high background to the 1.8 V background-only row; 280 ns at ss MOS, 3.0 V and 85 C, outside CI |
 | wake to a calibrated decision | at most 20 us | 16.025 us | every corner | extracted slice | met |
 | bias start-up | at most 3 us | 0.53 us | slow_cold | schematic | met; 0.54 us at the worst crossing |
 | clamp phase margin | at least 45 deg | 49.17 deg | tt | schematic | met |
-| supply current, mid-scale inputs | at most 500 uA | 275.1 uA | tt | extracted slice | met |
-| power-down current | at most 2 uA | 1.457 uA | fast_hot | extracted slice | met |
+| supply current, mid-scale inputs | at most 500 uA | 274.8 uA | tt | extracted slice | met |
+| power-down current | at most 2 uA | 1.641 uA | fast_hot | extracted slice | met |
 | slice decision delay (own row of signoff/slice.toml) | at most 100 ns | 43.7 ns | fast_hot | extracted slice | met |
 | logic testbench failures, unknowns after reset | 0, 0 | 0, 0 | RTL and gate views | RTL and gate netlist | met |
-| model against transistors on the switching point | at most 10 mV | 0.061 mV | slow_cold | model and extracted slice | met; 38 points a corner, codes 3 and 16, 1.3 to 2.2 V |
+| model against transistors on the switching point | at most 10 mV | 0.061 mV | slow_cold | model and extracted slice | met; 38 points a corner, codes 2 and 16, 1.3 to 2.2 V |
 | false objects on dark frames after calibration, model | at most 1e-3 (stretch) | 0 in 100,000 rows | every corner | model | met (stretch); input-referred noise 0.54 to 0.59 mV rms, an estimate from .noise |
-| logic routing and slack, slow and fast | 0, at least 0 ns, at least 0 ns | 0, 0.369 ns, 0.128 ns | hold at both corners | routed logic | met (see the note on the logic's place and route) |
+| logic routing and slack, slow and fast | 0, at least 0 ns, at least 0 ns | 0, 0.368 ns, 0.123 ns | hold at both corners | routed logic | met (see the note on the logic's place and route) |
 
 The background-only row gives no_object at every corner without mismatch, and the dark frame with mismatch. With mismatch a uniform bright background can give a false object, because a pixel's threshold error grows with its signal current (one sigma of 24 to 29 mV at 2.2 V in the model, against 16 to 18 mV on the dark frame) while epsilon falls with the background. The uniform limit is not measured yet.
 

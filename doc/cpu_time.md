@@ -2,31 +2,29 @@
 
 The benches run with KLU, except the wta bench (Sparse, see the note on the WTA operating points), and every bench that holds slices simulates the slice extracted from its layout. The long benches (channel, calibration, delay, wake) run at reltol 1e-3 with chgtol 1e-15, start from zero with a supply ramp, and run the logic as XSPICE primitives bridged at its ports, with the clock and pd driven through 1 kOhm and the outputs loaded by 5 fF. ngspice holds trtol at 1 in any deck with an XSPICE device, so these benches run at that tolerance. The calibration bench stops its clock after calibration. The supply and powerdown benches run the logic at transistor level, at the configuration's reltol 1e-4. The wta bench runs its 72 cases as one nested DC sweep, and the epsilon bench holds pixel 0's copy and unit outputs and runs one nested sweep a code.
 
-A whole .ci/run on a clean clone of commit b911ff0 (empty HOME, 8 cores, 2026-12-25), with the delay bench 2.5 us longer for its two new row changes, took 29.1 minutes (1,744 s) of wall time and exited 0. The bronze_spot sign-off spent 1,591 s in its benches and 105 s in its three faults, and ended SIGNOFF PASS. The slice ended SIGNOFF PASS in under half a minute. The benches' runs took 207.9 CPU minutes.
+A whole .ci/run on a clean clone of commit bbacb59 (empty HOME, 8 cores, 2026-12-25), with the search for the smallest holding code (25 flops in the logic against 20) and the epsilon bench at five codes, took 28.4 minutes (1,702 s) of wall time and exited 0. The bronze_spot sign-off spent 1,582 s in its benches and 79 s in its three faults, and ended SIGNOFF PASS. The slice ended SIGNOFF PASS in under half a minute. The benches' runs took 206.5 CPU minutes. For its first 10 minutes one more ngspice run (the obj_release deck on logic_tr, outside CI) shared the machine, while the supply run was going.
 
-A second whole .ci/run on a clean clone of commit 26327b9 (the release deck's tested post and the shared step loop of the delay figures, the same decks) took 31.0 minutes (1,859 s), over the 30-minute aim, and exited 0 with SIGNOFF PASS for both configurations and the same values.csv. Its benches took 222.4 CPU minutes (calibration 106.6, wta 61.9, supply 13.8, delay 11.6) and ended 28.2 minutes in. The same decks therefore ran 7 % slower than in the b911ff0 run.
+The whole run before, on commit 26327b9 with the search before it, took 31.0 minutes (1,859 s), over the 30-minute aim, and 222.4 CPU minutes of benches, and the one before that, on b911ff0, 29.1 minutes and 207.9 CPU minutes: the same decks ran 7 % slower in the second of those two. A whole run on commit 8cb99c8 of earlier benches, on a faster machine, took 19.6 minutes and 136.0 CPU minutes of deck-based benches. At the slow end the sign-off's CPU time leaves about a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
 
-In the b911ff0 run the machine ran at about the speed of the slowest whole run before, on commit 573bc59 (216.7 CPU minutes, 29.75 minutes of wall time). A whole run on commit 8cb99c8 of the same benches, on a faster machine, took 19.6 minutes and 136.0 CPU minutes of deck-based benches. At the slow end the sign-off's CPU time leaves about a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
-
-The table gives each bench's runs in the b911ff0 run, timed from the deck's writing to its last record, with eight runs sharing the 8 cores. The last measurement is the 573bc59 run.
+The table gives each bench's runs in the bbacb59 run, timed from the deck's writing to its last record, with eight runs sharing the 8 cores. The last measurement is the b911ff0 run.
 
 | Bench | Runs | Wall time a run (s) | CPU minutes in all | Last measurement (CPU minutes) | Notes |
 |---|---|---|---|---|---|
-| calibration | 15 | 361 to 447 | 97.5 | 109.5 | |
-| wta | 24 | 110 to 194 | 57.8 | 55.5 | one nested sweep of 72 cases in 2 mV steps and a transient a run |
-| supply | 1 | 778 | 13.0 | 14.5 | logic at transistor level |
-| delay | 3 | 239 to 250 | 12.3 | 10.1 | 10 ns maximum step, 25.5 us of record against 23 us |
-| channel | 3 | 168 to 192 | 9.0 | 8.6 | |
-| powerdown | 1 | 321 | 5.4 | 5.7 | logic at transistor level |
-| wake | 3 | 82 to 93 | 4.4 | 4.1 | |
-| model | 3 | 56 to 72 | 3.3 | 2.7 | block runs, the switching point on transistors, two .noise decks |
-| epsilon | 3 | 35 to 46 | 2.0 | 2.4 | held outputs, codes 3, 4, 16 and 31, no transient fallback |
-| flow | 1 | 110 | 1.8 | 2.2 | ORFS on one core, then OpenSTA at two corners |
-| clamp | 3 | 12 to 15 | 0.7 | 0.7 | one DC sweep and eleven short decks |
-| startup | 3 | 10 to 12 | 0.6 | 0.6 | |
-| logic | 1 | 5 | 0.1 | 0.1 | Icarus, both views |
+| calibration | 15 | 370 to 466 | 104.2 | 97.5 | |
+| wta | 24 | 100 to 160 | 51.9 | 57.8 | one nested sweep of 72 cases in 2 mV steps and a transient a run |
+| supply | 1 | 881 | 14.7 | 13.0 | logic at transistor level, 25 flops against 20 |
+| delay | 3 | 187 to 215 | 10.0 | 12.3 | 10 ns maximum step, 25.5 us of record |
+| channel | 3 | 133 to 151 | 7.2 | 9.0 | |
+| powerdown | 1 | 387 | 6.5 | 5.4 | logic at transistor level, 25 flops against 20 |
+| wake | 3 | 59 to 73 | 3.2 | 4.4 | |
+| model | 3 | 46 to 62 | 2.7 | 3.3 | block runs, the switching point on transistors, two .noise decks |
+| epsilon | 3 | 49 to 58 | 2.7 | 2.0 | held outputs, codes 2, 3, 4, 16 and 31 against 3, 4, 16 and 31, no transient fallback |
+| flow | 1 | 130 | 2.2 | 1.8 | ORFS on one core, then OpenSTA at two corners |
+| clamp | 3 | 11 to 14 | 0.6 | 0.7 | one DC sweep and eleven short decks |
+| startup | 3 | 10 to 12 | 0.5 | 0.6 | |
+| logic | 1 | 5 | 0.1 | 0.1 | Icarus, both views, 64 cases against 44 |
 
-signoff starts the runs in the order of the rows of the locked limits file. The epsilon, supply, flow and calibration runs started at once. The flow ended 1.8 minutes in, supply 13.0 minutes in and the last calibration run 18.7 minutes in. The wta runs followed from 13.2 minutes, the model runs from 21.2, and the delay, channel, wake, start-up, clamp and logic runs ended the benches at 26.5 minutes. make all and make test took under a minute before the sign-off.
+signoff starts the runs in the order of the rows of the locked limits file. The epsilon, supply, flow and calibration runs started at once. The flow ended 2.2 minutes in, supply 14.7 minutes in and the last calibration run 20.0 minutes in. The wta runs followed from 14.5 minutes, the model runs from 22.0, and the delay, channel, wake, start-up, clamp and logic runs ended the benches at 26.4 minutes. make all and make test took under a minute before the sign-off.
 
 ## Where the time goes
 
@@ -55,4 +53,4 @@ We measured these changes, each on the calibration deck that signoff wrote at tt
 
 - The calibration bench is half of the sign-off's CPU time, and on a slow run the whole sign-off comes within a minute of the 30. Its cost sits in the object rows' edges, and every looser tolerance tried stopped a mismatch sample at slow_cold.
 - The wta runs now spend most of their time in the sweep points, about 6.5 Newton iterations for each 2 mV step, and 16 restarts a run still fall back to gmin stepping where the enabled cells change.
-- The supply run takes 557 to 871 s with its logic at transistor level through the whole calibration, and starts first.
+- The supply run takes 557 to 881 s with its logic at transistor level through the whole calibration, and starts first.

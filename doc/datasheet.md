@@ -79,24 +79,24 @@ After cal_done the decisions are continuous in time, and a new row is decided wi
 
 ## Results
 
-The table comes from the CI run on commit b911ff0 (2026-12-25), `signoff run signoff/bronze_spot.toml` on a clean clone with an empty HOME, verdict SIGNOFF PASS. Each figure is the worst over the corners and the mismatch samples (five a corner for the calibration rows, eight for the winner rows). The source column names the netlist. Every bench that holds slices simulates them extracted from the layout with their capacitance, while the other blocks are schematics with the kit's wire loads. signoff's own table says "on the schematic" for all of them because the other blocks are schematics. The model rows compare the model, built from schematic block runs, with the filter row on extracted slices, and the flow rows come from the routed logic. The table is printed by `make datasheet-plots RUN_OUT=FOLDER RUN_NAME="CI run on COMMIT"` with the plots.
+The table comes from the CI run on commit bbacb59 (2026-12-25), `signoff run signoff/bronze_spot.toml` on a clean clone with an empty HOME, verdict SIGNOFF PASS. Each figure is the worst over the corners and the mismatch samples (five a corner for the calibration rows, eight for the winner rows). The source column names the netlist. Every bench that holds slices simulates them extracted from the layout with their capacitance, while the other blocks are schematics with the kit's wire loads. signoff's own table says "on the schematic" for all of them because the other blocks are schematics. The model rows compare the model, built from schematic block runs, with the filter row on extracted slices, and the flow rows come from the routed logic. The table is printed by `make datasheet-plots RUN_OUT=FOLDER RUN_NAME="CI run on COMMIT"` with the plots.
 
 | Row | What | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| epsilon_adaptation | epsilon at a 1.5 V background over epsilon at 2.2 V, least over the trim codes measured | at least 1.5 | 1.695 | fast_hot | extracted slice | met |
-| supply_current | current from both supplies with mid-scale inputs | at most 500 uA | 275.1 uA | tt | extracted slice | met |
+| epsilon_adaptation | epsilon at a 1.5 V background over epsilon at 2.2 V, least over the trim codes measured | at least 1.5 | 1.607 | fast_hot | extracted slice | met |
+| supply_current | current from both supplies with mid-scale inputs | at most 500 uA | 274.8 uA | tt | extracted slice | met |
 | flow_routing | router violations of the logic block | at most 0 | 0 | tt | routed logic | met |
-| flow_slack_slow | worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | 0.369 ns | tt | routed logic | met |
-| flow_slack_fast | worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | 0.128 ns | tt | routed logic | met |
+| flow_slack_slow | worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | 0.368 ns | tt | routed logic | met |
+| flow_slack_fast | worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | 0.123 ns | tt | routed logic | met |
 | dark_no_object | no-object flag on a dark frame after calibration, with mismatch | at least 1 | 1 | every sample | extracted slice | met |
 | object_passes_1p5 | positions whose object 150 mV above the other seven passes the filter at a 1.5 V background, with mismatch | at least 8 | 8 | every sample | extracted slice | met |
 | object_passes_2p2 | positions whose object 150 mV above the other seven passes the filter at a 2.2 V background, with mismatch | at least 8 | 8 | every sample | extracted slice | met |
-| powerdown_current | current from both supplies in power-down | at most 2 uA | 1.457 uA | fast_hot | extracted slice | met |
+| powerdown_current | current from both supplies in power-down | at most 2 uA | 1.641 uA | fast_hot | extracted slice | met |
 | winner_resolution | least lead over seven equal runner-ups that gives the correct winner, 1.3 to 2.4 V, with mismatch | at most 60 mV | 46 mV | fast_hot sample 1 and 4 more | extracted slice | met |
 | winner_resolution_stretch | the same lead against the stretch resolution | at most 40 mV | 46 mV | fast_hot sample 1 and 4 more | extracted slice | missed (stretch) |
 | model_switch_point | model against transistors on the filter switching point | at most 10 mV | 0.061 mV | slow_cold | model and extracted slice | met |
 | false_object_rate | model-predicted false objects per row on dark frames | at most 0.001 | 0 | every corner | model and extracted slice | met (stretch) |
-| decision_delay | input step to a valid winner output, worst over the row changes | at most 500 ns | 260 ns | slow_cold | extracted slice | met |
+| decision_delay | input step to a valid winner output, worst over the row changes | at most 500 ns | 320 ns | slow_cold | extracted slice | met |
 | main_function_typical | low-background, high-background and background-only rows decided correctly after calibration | at least 3 | 3 | tt | extracted slice | met |
 | main_function | low-background, high-background and background-only rows decided correctly after calibration | at least 3 | 3 | every corner | extracted slice | met |
 | wake_to_decision | power-down release to a calibrated first decision | at most 20 us | 16.025 us | every corner | extracted slice | met |
@@ -111,10 +111,10 @@ The drawn slice has a sign-off configuration of its own, with DRC, LVS, extracti
 
 Other figures of the same run:
 
-- Supply current at tt is 274.9 uA from vdda and 0.21 uA from vddd, with the clock stopped after cal_done.
-- Power-down current at fast_hot is 0.069 uA from vdda and 1.387 uA from vddd, with the clock running.
+- Supply current at tt is 274.5 uA from vdda and 0.22 uA from vddd, with the clock stopped after cal_done.
+- Power-down current at fast_hot is 0.070 uA from vdda and 1.572 uA from vddd, with the clock running.
 - The epsilon LSB at the dark level, code 31 over 31, is 4.827 mV at tt, 4.526 mV at slow_cold and 5.081 mV at fast_hot.
-- The code in use was 3 without mismatch at every corner and 4 to 11 in the mismatch samples.
+- The code in use was 2 without mismatch at every corner and 4 to 11 in the mismatch samples.
 
 ## Curves
 
@@ -122,7 +122,7 @@ The plots come from the same CI run, on the extracted slice, and are drawn by `m
 
 ![epsilon against background](plots/epsilon.png)
 
-Epsilon is the level at which a pixel passes less the row average at that moment, with the other seven pixels at the background. The least ratio of epsilon at 1.5 V over 2.2 V is at code 3 at every corner.
+Epsilon is the level at which a pixel passes less the row average at that moment, with the other seven pixels at the background. The least ratio of epsilon at 1.5 V over 2.2 V is at code 2 at every corner.
 
 ![winner lead needed](plots/winner_lead.png)
 
@@ -130,19 +130,19 @@ The winner is held at the input level and the seven runner-ups equal at that lev
 
 ![decision delay](plots/decision_delay.png)
 
-The delay runs from the start of the 20 ns input edge until every winner line and no_object hold the new row's decision. The slowest changes end in a uniform row, where the comparator node of each pixel that passed is released by epsilon's share of the current (I_eps/8) alone. That current is least at a bright background with slow MOS at the low supply, so the change from an object 150 mV above a 2.2 V background to that background alone is the slowest at tt and slow_cold (140 and 260 ns), and ties with the change to the 1.8 V background-only row at fast_hot (100 ns). With code 2 held, the least code that a calibration can leave, the same release took 300 ns at slow_cold and 260 ns at ss MOS, 3.0 V and 85 C (see the crossings record).
+The delay runs from the start of the 20 ns input edge until every winner line and no_object hold the new row's decision. The slowest changes end in a uniform row, where the comparator node of each pixel that passed is released by epsilon's share of the current (I_eps/8) alone. The calibration left code 2, the least code that it can leave, at every corner. The slowest change was from an object 150 mV above a 2.2 V background to that background alone at tt (170 ns), from the high background to the 1.8 V background-only row at slow_cold (320 ns), and both at fast_hot (110 ns). At ss MOS, 3.0 V and 85 C the whole bench gave 280 ns (see the crossings record).
 
 ![model against transistors](plots/model_switch_point.png)
 
-The model bench compares pixel 0's switching point from the model with the one on transistors at codes 3 and 16, backgrounds 1.3 to 2.2 V in 50 mV steps, at each corner. The model's parameters come from block runs at the same corner.
+The model bench compares pixel 0's switching point from the model with the one on transistors at codes 2 and 16, backgrounds 1.3 to 2.2 V in 50 mV steps, at each corner. The model's parameters come from block runs at the same corner.
 
 ## Model
 
-The Python model (see the model note in doc/) builds each pixel's switching point from block runs of vtoi, average and eps_dac, and adds the mismatch of every device that sets the threshold with the kit's Pelgrom coefficients. These figures come from the model bench of the same CI run (slices extracted in its transistor decks, other blocks schematic), and `signoff sim signoff/bronze_spot.toml model --corner C --samples 0` gave the same at each corner:
+The Python model (see the model note in doc/) builds each pixel's switching point from block runs of vtoi, average and eps_dac, and adds the mismatch of every device that sets the threshold with the kit's Pelgrom coefficients. These figures come from the model bench of the same CI run (slices extracted in its transistor decks, other blocks schematic), and `signoff sim signoff/bronze_spot.toml model --corner tt` gave the same at tt:
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| threshold error at code 3, one sigma, 1.3 V / 2.2 V background | 17.1 / 26.5 mV | 17.8 / 28.9 mV | 16.3 / 24.3 mV | model |
+| threshold error at code 2, one sigma, 1.3 V / 2.2 V background | 16.9 / 26.4 mV | 17.7 / 28.9 mV | 16.2 / 24.2 mV | model |
 | input-referred noise at the comparator node, 100 Hz to 1.59 MHz | 0.57 mV rms | 0.54 mV rms | 0.59 mV rms | estimate from .noise |
 | false objects on dark frames after calibration, 100,000 rows | 0 | 0 | 0 | model |
 | WTA offset, one sigma | 1.19 mV | 1.14 mV | 1.15 mV | model |
@@ -152,7 +152,7 @@ The unit NMOS of the average block set most of the threshold error, then the PMO
 
 ## Logic place and route
 
-The calibration logic goes through the kit's stock OpenROAD flow (see the place-and-route note in doc/). The block has 241 cells in a die 113 um square. Routing and timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate are given in the results table. The flow's make lvs checks nothing on this platform, so the routed block has no LVS here.
+The calibration logic goes through the kit's stock OpenROAD flow (see the place-and-route note in doc/). The block has 259 cells in a die 119 um square. Routing and timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate are given in the results table. The flow's make lvs checks nothing on this platform, so the routed block has no LVS here.
 
 ## Limits of what was simulated
 

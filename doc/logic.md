@@ -157,7 +157,7 @@ Icarus starts every flop and latch as unknown, and on the gate netlist an output
 
 The bench prints one line per case, `pass` or `MISS` with its number of failures, then the model counts, `failures = N` and `reset_unknowns = N`. reset_unknowns counts unknown outputs in the power-up case. `make logic-test` fails unless both are 0 on both views, and bronze_spot/logic_bench.py gives the sign-off the worse view of each. A case that misses stays in the list.
 
-With the model's tt record both views gave the same counts (`make logic-test` on the search for the smallest holding code, 2026-12-25):
+With the model's tt record both views gave the same counts (`make logic-test` in the CI run on bbacb59):
 
 | Count | Value |
 |---|---|

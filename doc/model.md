@@ -42,21 +42,21 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ## Results
 
-From the model bench of the CI run on commit 573bc59 (2026-12-24), and the same from `signoff sim signoff/bronze_spot.toml model --corner C --samples 0` at each corner (slices extracted in the transistor decks, other blocks schematic).
+From the model bench of the CI run on commit bbacb59 (2026-12-25, slices extracted in the transistor decks, other blocks schematic). `signoff sim signoff/bronze_spot.toml model --corner tt` gave the same at tt.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | model against transistors, worst over 38 points (mV) | 0.042 | 0.061 | 0.033 |
-| epsilon at code 3, 1.3 V / 2.2 V, model (mV) | 18.7 / 8.5 | 17.7 / 6.6 | 21.7 / 10.9 |
-| threshold error one sigma at code 3, 1.3 V (mV) | 17.1 | 17.8 | 16.3 |
-| threshold error one sigma at code 3, 2.2 V (mV) | 26.5 | 28.9 | 24.3 |
+| epsilon at code 2, 1.3 V / 2.2 V, model (mV) | 12.7 / 6.5 | 11.9 / 5.4 | 15.6 / 8.4 |
+| threshold error one sigma at code 2, 1.3 V (mV) | 16.9 | 17.7 | 16.2 |
+| threshold error one sigma at code 2, 2.2 V (mV) | 26.4 | 28.9 | 24.2 |
 | noise, worst of 1.3 V and 2.2 V (mV rms, estimate) | 0.57 | 0.54 | 0.59 |
 | false objects on dark frames after calibration | 0 in 100,000 rows | 0 in 100,000 rows | 0 in 100,000 rows |
-| codes in use (most rows) | 3 to 17 (5 to 7) | 3 to 20 (5 to 8) | 3 to 16 (4 to 7) |
+| codes in use (most rows) | 2 to 17 (5 to 7) | 2 to 20 (5 to 8) | 2 to 16 (4 to 7) |
 | WTA n U_T, offset sigma (mV) | 32.8, 1.19 | 26.0, 1.14 | 38.9, 1.15 |
 | WTA lead, seven runner-ups, 3 sigma (mV) | 37.1 | 30.2 | 42.9 |
 
-The threshold error at 2.2 V splits into these groups at slow_cold (mV, one sigma): input and resistor 2.2, PMOS copies 13.1, bank and unit NMOS 25.7, DAC 0.15. The unit NMOS (8 by 2 um, gm/I about 22 /V) dominates, then the PMOS copies. The dark frame's spread sets the code in use, and at 2.2 V the spread is about 1.6 times larger while epsilon is smaller.
+The threshold error at 2.2 V splits into these groups at slow_cold (mV, one sigma): input and resistor 2.2, PMOS copies 13.1, bank and unit NMOS 25.7, DAC 0.09. The unit NMOS (8 by 2 um, gm/I about 22 /V) dominates, then the PMOS copies. The dark frame's spread sets the code in use, and at 2.2 V the spread is about 1.6 times larger while epsilon is smaller.
 
 The WTA lead from the model lies within the wta bench's 30 to 46 mV on transistors. The model uses the cell's schematic and the bench the extracted slice.
 
