@@ -1,5 +1,7 @@
 """Records in the bench's wrdata form, and figures read back from printed lines."""
 
+import contextlib
+import io
 from pathlib import Path
 
 import numpy as np
@@ -19,3 +21,12 @@ def figures(text):
         if equals:
             values[name] = float(number)
     return values
+
+
+def run_printed(module, folder, name, table, supply):
+    """Write the record as name in folder, run the figure script's run() on it and return what it printed."""
+    write_table(folder, name, table)
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        module.run(folder, supply)
+    return output.getvalue()

@@ -1,5 +1,3 @@
-import contextlib
-import io
 import tempfile
 import unittest
 from pathlib import Path
@@ -8,7 +6,7 @@ import numpy as np
 
 from bronze_spot.figures import calibration
 from bronze_spot.measure import MeasureError
-from records import figures, write_table
+from records import figures, run_printed, write_table
 
 SUPPLY = 1.2
 STEP = 10e-9
@@ -74,11 +72,8 @@ class CalibrationFiguresTest(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
 
     def run_figures(self, table):
-        write_table(self.folder.name, "calibration.dat", table)
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output):
-            calibration.run(self.folder.name, SUPPLY)
-        return figures(output.getvalue()), output.getvalue()
+        text = run_printed(calibration, self.folder.name, "calibration.dat", table, SUPPLY)
+        return figures(text), text
 
     # KNOWN ANSWERS
     def test_every_row_right(self):

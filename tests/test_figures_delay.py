@@ -1,5 +1,3 @@
-import contextlib
-import io
 import tempfile
 import unittest
 
@@ -7,7 +5,7 @@ import numpy as np
 
 from bronze_spot.figures import delay
 from bronze_spot.measure import MeasureError
-from records import figures, write_table
+from records import figures, run_printed
 
 SUPPLY = 1.2
 STEP = 10e-9
@@ -55,11 +53,8 @@ class DelayFiguresTest(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
 
     def run_figures(self, table):
-        write_table(self.folder.name, "delay.dat", table)
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output):
-            delay.run(self.folder.name, SUPPLY)
-        return figures(output.getvalue())
+        text = run_printed(delay, self.folder.name, "delay.dat", table, SUPPLY)
+        return figures(text)
 
     # KNOWN ANSWERS
     def test_rows_chain(self):

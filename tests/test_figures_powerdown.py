@@ -1,5 +1,3 @@
-import contextlib
-import io
 import tempfile
 import unittest
 
@@ -7,7 +5,7 @@ import numpy as np
 
 from bronze_spot.figures import powerdown
 from bronze_spot.measure import MeasureError
-from records import figures, write_table
+from records import figures, run_printed
 
 SUPPLY = 1.2
 PERIOD = 500e-9
@@ -62,11 +60,8 @@ class PowerdownFiguresTest(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
 
     def run_figures(self, table):
-        write_table(self.folder.name, "powerdown.dat", table)
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output):
-            powerdown.run(self.folder.name, SUPPLY)
-        return figures(output.getvalue()), output.getvalue()
+        text = run_printed(powerdown, self.folder.name, "powerdown.dat", table, SUPPLY)
+        return figures(text), text
 
     # KNOWN ANSWERS
     def test_leakage_and_clock_charge(self):

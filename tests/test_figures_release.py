@@ -1,5 +1,3 @@
-import contextlib
-import io
 import tempfile
 import unittest
 
@@ -7,7 +5,7 @@ import numpy as np
 
 from bronze_spot.figures import release
 from bronze_spot.measure import MeasureError
-from records import figures, write_table
+from records import figures, run_printed
 
 SUPPLY = 1.08
 STEP = 10e-9
@@ -37,11 +35,8 @@ class ReleaseFiguresTest(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
 
     def run_figures(self, table):
-        write_table(self.folder.name, "release.dat", table)
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output):
-            release.run(self.folder.name, SUPPLY)
-        return figures(output.getvalue())
+        text = run_printed(release, self.folder.name, "release.dat", table, SUPPLY)
+        return figures(text)
 
     # KNOWN ANSWERS
     def test_object_and_release(self):

@@ -1,5 +1,3 @@
-import contextlib
-import io
 import tempfile
 import unittest
 from pathlib import Path
@@ -9,7 +7,7 @@ import numpy as np
 from bronze_spot.figures import supply
 from bronze_spot.figures.supply import average
 from bronze_spot.measure import MeasureError
-from records import figures, write_table
+from records import figures, run_printed
 
 SUPPLY = 1.2
 PERIOD = 500e-9
@@ -82,11 +80,8 @@ class SupplyFiguresTest(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
 
     def run_figures(self, table):
-        write_table(self.folder.name, "supply.dat", table)
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output):
-            supply.run(self.folder.name, SUPPLY)
-        return figures(output.getvalue()), output.getvalue()
+        text = run_printed(supply, self.folder.name, "supply.dat", table, SUPPLY)
+        return figures(text), text
 
     # KNOWN ANSWERS
     def test_clock_charge_and_static_currents(self):

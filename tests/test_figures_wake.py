@@ -1,5 +1,3 @@
-import contextlib
-import io
 import tempfile
 import unittest
 from pathlib import Path
@@ -9,7 +7,7 @@ import numpy as np
 from bronze_spot.figures import wake
 from bronze_spot.figures.delay import LOW_BACKGROUND
 from bronze_spot.measure import MeasureError
-from records import figures, write_table
+from records import figures, run_printed, write_table
 
 SUPPLY = 1.2
 STEP = 10e-9
@@ -43,11 +41,8 @@ class WakeFiguresTest(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
 
     def run_figures(self, table):
-        write_table(self.folder.name, "wake.dat", table)
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output):
-            wake.run(self.folder.name, SUPPLY)
-        return figures(output.getvalue())
+        text = run_printed(wake, self.folder.name, "wake.dat", table, SUPPLY)
+        return figures(text)
 
     # KNOWN ANSWERS
     def test_cal_done_sets_the_decision(self):
