@@ -253,11 +253,18 @@ def number(value):
     return f"{value:g}"
 
 
-def result_rows(rows, found, pending, source_of):
-    """One line a row: name, description, limit, worst, where, source, status."""
+def result_rows(rows, found, pending, source_of, notes=None):
+    """One line a row: name, description, limit, worst, where, source, status.
+
+    notes maps a row name to words that follow its description."""
+    notes = dict(notes or {})
+    unknown = sorted(set(notes) - {row["name"] for row in rows})
+    if unknown:
+        raise MeasureError(f"note for no row of the limits: {', '.join(unknown)}")
     lines = []
     for row in rows:
         name = row["name"]
+        about = row["about"] + (f", {notes[name]}" if name in notes else "")
         bench = row["figure"].split(".")[0]
         unit = row.get("unit", "")
         stretch = bool(row.get("stretch"))
@@ -272,14 +279,14 @@ def result_rows(rows, found, pending, source_of):
                 status = "not measured (stretch)"
             else:
                 raise MeasureError(f"row {name}: no figure in the run and not pending")
-            lines.append((name, row["about"], limit, "", "", "", status))
+            lines.append((name, about, limit, "", "", "", status))
             continue
         worst, places = worst_of(entries, higher_is_worse)
         met = worst <= row["max"] if higher_is_worse else worst >= row["min"]
         status = "met" if met else "missed"
         if stretch:
             status += " (stretch)"
-        lines.append((name, row["about"], limit, f"{number(worst)} {unit}".strip(), place(places, len(entries)),
+        lines.append((name, about, limit, f"{number(worst)} {unit}".strip(), place(places, len(entries)),
                       source_of(bench, folder_name(places[0])), status))
     return lines
 
@@ -290,11 +297,11 @@ def results_markdown(lines):
     return "\n".join(table) + "\n"
 
 
-def results_table(out, configurations, pending_path):
+def results_table(out, configurations, pending_path, notes=None):
     """The results table of one run, worst over corners and samples, in markdown."""
     def source_of(bench, folder):
         return source(Path(out) / "spec" / bench / folder, bench)
 
     lines = result_rows(limit_rows(*configurations), values(Path(out) / "spec" / "values.csv"),
-                        pending_reasons(pending_path), source_of)
+                        pending_reasons(pending_path), source_of, notes)
     return results_markdown(lines)

@@ -248,3 +248,9 @@ The build with the drawn slice was read and run as a whole in the same way. The 
      - The search counts flagging trials from code 0, then adds two.
      - logic testbench, every smallest holding code
      - yes: code 2 without mismatch
+   * - 35
+     - Documents called the uniform background with mismatch unmeasured, the winner lead a whole-channel figure, and the code valid at any vdda.
+     - moderate
+     - Written as failing; the lead holds between passing pixels; recalibrate when vdda changes.
+     - signoff/pending
+     - no: the row fails

@@ -24,6 +24,14 @@ CORNER_STYLES = {"tt": ("tab:blue", "o"), "slow_cold": ("tab:purple", "v"), "fas
 CODE_COLOURS = {2: "tab:purple", 3: "tab:blue", 4: "tab:orange", 16: "tab:green", 31: "tab:red"}
 CONFIGURATIONS = ("signoff/bronze_spot.limits.toml", "signoff/bronze_spot.toml")
 PENDING = "signoff/pending"
+# Words that follow a row's description in the results table. The one-sigma threshold error at 2.2 V is the
+# model bench's figure at the three corners, as in the datasheet's Model section.
+ROW_NOTES = {
+    "winner_resolution": "between pixels that both pass the filter. With mismatch a pixel 60 mV above seven equal "
+                         "pixels can fail to pass, since epsilon at the calibrated code plus the filter's threshold "
+                         "error (one sigma 24 to 29 mV at 2.2 V in the model) can exceed its 52.5 mV lead over "
+                         "their average.",
+}
 
 
 def new_figure(columns=1):
@@ -153,7 +161,7 @@ def main(argv=None):
             plot_model(model, plots / "model_switch_point.png", args.run, "model against transistors")
         if args.table:
             print()
-            print(datasheet.results_table(out, CONFIGURATIONS, PENDING), end="")
+            print(datasheet.results_table(out, CONFIGURATIONS, PENDING, ROW_NOTES), end="")
     except MeasureError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

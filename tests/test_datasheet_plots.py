@@ -196,6 +196,27 @@ class Results(unittest.TestCase):
         entries = [("tt sample 1", 1.0, ""), ("tt sample 2", 1.0, "")]
         self.assertEqual(table_lines(epsilon_adaptation=entries)["epsilon_adaptation"][4], "every sample")
 
+    def test_note_follows_its_row_only(self):
+        rows = datasheet.limit_rows(CASES / "limits.toml")
+        found = datasheet.values(RUN / "spec" / "values.csv")
+        lines = {line[0]: line for line in datasheet.result_rows(
+            rows, found, datasheet.pending_reasons(CASES / "pending"), lambda bench, folder: "",
+            {"decision_delay": "from the edge's start"})}
+        self.assertEqual(lines["decision_delay"][1], "decision delay, from the edge's start")
+        self.assertEqual(lines["bias_startup"][1], "bias start-up")
+
+    def test_note_for_unknown_row_fails(self):
+        rows = datasheet.limit_rows(CASES / "limits.toml")
+        found = datasheet.values(RUN / "spec" / "values.csv")
+        with self.assertRaises(MeasureError):
+            datasheet.result_rows(rows, found, datasheet.pending_reasons(CASES / "pending"), lambda bench, folder: "",
+                                  {"decision_dealy": "typed wrong"})
+
+    def test_product_notes_name_rows_of_the_limits(self):
+        names = {row["name"] for row in datasheet.limit_rows(*(Path(__file__).resolve().parents[1] / name
+                                                                for name in datasheet_plots.CONFIGURATIONS))}
+        self.assertLessEqual(set(datasheet_plots.ROW_NOTES), names)
+
     def test_row_without_figure_fails(self):
         found = datasheet.values(RUN / "spec" / "values.csv")
         del found["decision_delay"]

@@ -14,17 +14,18 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone of commit bbacb59 with an empty HOME (2026-12-25, `signoff run signoff/bronze_spot.toml` and `signoff run signoff/slice.toml`, both SIGNOFF PASS), worst over the corners and the mismatch samples. signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 28.4 minutes and its benches 206.5 CPU minutes. An earlier whole run on commit 26327b9 took 31.0 minutes, over the 30-minute aim (see the CPU time note in doc/). The datasheet in doc/ gives the same results with their curves.
+The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone of commit bbacb59 with an empty HOME (2026-12-25, `signoff run signoff/bronze_spot.toml` and `signoff run signoff/slice.toml`, both SIGNOFF PASS), worst over the corners and the mismatch samples, except the background-only row with mismatch, which comes from runs outside CI (see below the table). signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 28.4 minutes and its benches 206.5 CPU minutes. An earlier whole run on commit 26327b9 took 31.0 minutes, over the 30-minute aim (see the CPU time note in doc/). The datasheet in doc/ gives the same results with their curves.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | rows decided correctly | at least 3 | 3 | every corner | extracted slice | met; the bench has no mismatch samples |
 | tie_rows (two-pixel tie, spot over five pixels) | at least 2 | 2 | every corner | extracted slice | met |
 | bright_spot (2.4 V spot on a dark row) | at least 1 | 1 | every corner | extracted slice | met |
-| winner lead needed, with mismatch | at most 60 mV | 46 mV | fast_hot sample 1 | extracted slice | met; 2 mV sweep steps |
+| winner lead needed, with mismatch, between pixels that both pass the filter. With mismatch a pixel 60 mV above seven equal pixels can fail to pass, since epsilon at the calibrated code plus the filter's threshold error (one sigma 24 to 29 mV at 2.2 V in the model) can exceed its 52.5 mV lead over their average. | at most 60 mV | 46 mV | fast_hot sample 1 | extracted slice | met; 2 mV sweep steps |
 | winner lead needed, stretch | at most 40 mV | 46 mV | fast_hot sample 1 | extracted slice | missed (stretch); 30 mV at best |
 | epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.607 | fast_hot, code 2 | extracted slice | met; LSB at 1.3 V 4.53 to 5.08 mV |
 | no_object on a dark frame, with mismatch | 1 | 1 | every sample | extracted slice | met |
+| background-only row, with mismatch | no_object | a false object on a uniform row at 1.85, 2.2 and 2.4 V in every sample, and at 1.5 V in some | tt, slow_cold and fast_hot samples | transistors, runs outside CI | not met; in signoff/pending |
 | objects passing at 1.5 V and at 2.2 V, with mismatch | 8, 8 | 8, 8 | every sample | extracted slice | met; at 2.2 V one or two background pixels passed beside the object too in 9 of the 15 runs (tt 3, slow_cold 4, fast_hot 2), which the row does not count |
 | decision delay | at most 500 ns | 320 ns | slow_cold | extracted slice | met at code 2, the code in use without mismatch; the bench has no mismatch samples; worst change the high background to the 1.8 V background-only row; 280 ns at ss MOS, 3.0 V and 85 C, outside CI |
 | wake to a calibrated decision | at most 20 us | 16.025 us | every corner | extracted slice | met |
@@ -38,7 +39,7 @@ The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn
 | false objects on dark frames after calibration, model | at most 1e-3 (stretch) | 0 in 100,000 rows | every corner | model | met (stretch); input-referred noise 0.54 to 0.59 mV rms, an estimate from .noise |
 | logic routing and slack, slow and fast | 0, at least 0 ns, at least 0 ns | 0, 0.368 ns, 0.123 ns | hold at both corners | routed logic | met (see the note on the logic's place and route) |
 
-The background-only row gives no_object at every corner without mismatch, and the dark frame with mismatch. With mismatch a uniform bright background can give a false object, because a pixel's threshold error grows with its signal current (one sigma of 24 to 29 mV at 2.2 V in the model, against 16 to 18 mV on the dark frame) while epsilon falls with the background. The uniform limit is not measured yet.
+The background-only row gives no_object at every corner without mismatch, and the dark frame with mismatch. With mismatch the background-only row fails above the dark level: a uniform row at mid-scale or brighter gives a false object, and the uniform limit lies near the dark level. A pixel's threshold error grows with its signal current (one sigma of 24 to 29 mV at 2.2 V in the model, against 16 to 18 mV on the dark frame) while epsilon falls with the background. The row's figures come from runs after calibration with fixed-seed mismatch samples at tt, slow_cold and fast_hot, on the filter row and on the whole analog channel, and at slow_cold on the whole channel with its logic as kit cells. These runs are outside CI and their decks are not kept in the project; no CI bench runs a uniform row with mismatch. The dark frame gave no_object in every sample of them.
 
 The crossings record in doc/ gives the runs outside the sign-off corners, among them epsilon at the code in use against vdda and the decision delay with slow MOS hot at the low supplies.
 

@@ -109,7 +109,7 @@ The run is `signoff sim -j 3 crossings/crossings.toml epsilon_code_in_use --corn
 | 3.3 | 1.687 | 11.12 | 9.53 | 5.72 | 0 |
 | 3.6 | 1.978 | 14.06 | 12.28 | 7.81 | +0.61 |
 
-Epsilon at code 2 moves by about a quarter for 0.3 V of vdda, and a fall to 3.0 V after calibration takes 0.56 LSB off it. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.57 (3.6 V).
+A fall of 0.3 V takes about a quarter of epsilon at the code in use, so above code 8 it takes more than the two codes of guard, and the dark frame can flag. The code holds only near the vdda at which it was set. At the fixed code the ratio of epsilon at 1.5 V over 2.2 V stays at or above 1.57 (3.6 V).
 
 ## Epsilon
 

@@ -62,7 +62,7 @@ Every figure below was simulated at three corners, which move process, supplies 
 
 The channel is held in power-down while pd is high. Bias, mirrors, WTA and DAC are off, obj is forced low, and the logic's clock is gated except for the pd synchroniser. The logic holds winner and passed low and no_object high.
 
-When pd falls, the analog part is released at once through level_up, and the bias settles within the wake wait. The logic synchronises pd on two clock edges and then runs a 5-bit successive-approximation search on the dark frame. It finds the smallest code that holds no_object, and the code in use is that code plus two codes of guard, held at 31, so code 2 when code 0 holds. Codes 29 and 30 are not tried, since a smallest holding code of 29, 30 or 31 gives code 31 either way. When code 31 still flags, cal_fail is asserted with cal_done and code 31 is in use. After cal_done the clock stays gated until the next power-down, and a new calibration needs a pd cycle.
+When pd falls, the analog part is released at once through level_up, and the bias settles within the wake wait. The logic synchronises pd on two clock edges and then runs a 5-bit successive-approximation search on the dark frame. It finds the smallest code that holds no_object, and the code in use is that code plus two codes of guard, held at 31, so code 2 when code 0 holds. Codes 29 and 30 are not tried, since a smallest holding code of 29, 30 or 31 gives code 31 either way. When code 31 still flags, cal_fail is asserted with cal_done and code 31 is in use. After cal_done the clock stays gated until the next power-down, and a new calibration needs a pd cycle. The code holds only near the vdda at which it was set, so a change of vdda calls for a new calibration.
 
 | Clock edge after pd falls | Time at 2 MHz, about | Action |
 |---|---|---|
@@ -92,7 +92,7 @@ The table comes from the CI run on commit bbacb59 (2026-12-25), `signoff run sig
 | object_passes_1p5 | positions whose object 150 mV above the other seven passes the filter at a 1.5 V background, with mismatch | at least 8 | 8 | every sample | extracted slice | met |
 | object_passes_2p2 | positions whose object 150 mV above the other seven passes the filter at a 2.2 V background, with mismatch | at least 8 | 8 | every sample | extracted slice | met |
 | powerdown_current | current from both supplies in power-down | at most 2 uA | 1.641 uA | fast_hot | extracted slice | met |
-| winner_resolution | least lead over seven equal runner-ups that gives the correct winner, 1.3 to 2.4 V, with mismatch | at most 60 mV | 46 mV | fast_hot sample 1 and 4 more | extracted slice | met |
+| winner_resolution | least lead over seven equal runner-ups that gives the correct winner, 1.3 to 2.4 V, with mismatch, between pixels that both pass the filter. With mismatch a pixel 60 mV above seven equal pixels can fail to pass, since epsilon at the calibrated code plus the filter's threshold error (one sigma 24 to 29 mV at 2.2 V in the model) can exceed its 52.5 mV lead over their average. | at most 60 mV | 46 mV | fast_hot sample 1 and 4 more | extracted slice | met |
 | winner_resolution_stretch | the same lead against the stretch resolution | at most 40 mV | 46 mV | fast_hot sample 1 and 4 more | extracted slice | missed (stretch) |
 | model_switch_point | model against transistors on the filter switching point | at most 10 mV | 0.061 mV | slow_cold | model and extracted slice | met |
 | false_object_rate | model-predicted false objects per row on dark frames | at most 0.001 | 0 | every corner | model and extracted slice | met (stretch) |
@@ -126,7 +126,7 @@ Epsilon is the level at which a pixel passes less the row average at that moment
 
 ![winner lead needed](plots/winner_lead.png)
 
-The winner is held at the input level and the seven runner-ups equal at that level less the lead. Each point is the worst over the eight mismatch samples, the eight positions and the three counts of enabled cells (eight, three and two), in 2 mV steps. At 1.85 and 2.4 V the worst case has two cells enabled at every corner. At 1.36 V it has eight at slow_cold, and two or eight give the same lead at tt and fast_hot.
+The winner is held at the input level and the seven runner-ups equal at that level less the lead. Each point is the worst over the eight mismatch samples, the eight positions and the three counts of enabled cells (eight, three and two), in 2 mV steps. At 1.85 and 2.4 V the worst case has two cells enabled at every corner. At 1.36 V it has eight at slow_cold, and two or eight give the same lead at tt and fast_hot. The lead holds between pixels that both pass the filter. With mismatch a pixel 60 mV above seven equal pixels can fail to pass, since epsilon at the calibrated code plus the filter's threshold error (one sigma 24 to 29 mV at 2.2 V in the model) can exceed its 52.5 mV lead over their average.
 
 ![decision delay](plots/decision_delay.png)
 
@@ -148,7 +148,7 @@ The Python model (see the model note in doc/) builds each pixel's switching poin
 | WTA offset, one sigma | 1.19 mV | 1.14 mV | 1.15 mV | model |
 | WTA lead over seven runner-ups with 3 sigma of offset | 37.1 mV | 30.2 mV | 42.9 mV | model |
 
-The unit NMOS of the average block set most of the threshold error, then the PMOS copies. The error grows with the signal current while epsilon falls with the background, which is why a uniform bright background can give a false object with mismatch (see Limits below).
+The unit NMOS of the average block set most of the threshold error, then the PMOS copies. The error grows with the signal current while epsilon falls with the background, which is why with mismatch a uniform row at mid-scale or brighter gives a false object (see Limits below).
 
 ## Logic place and route
 
@@ -158,7 +158,7 @@ The calibration logic goes through the kit's stock OpenROAD flow (see the place-
 
 - Transient runs in ngspice are noiseless, and ngspice has no periodic noise analysis. The noise figure above is an estimate from .noise at the comparator node's operating point, integrated through one pole, and the WTA's noise is estimated from its input device's shot noise.
 - Only the three corners above are in CI. Each block's shortest bench was also run where process, supplies and temperature move apart, outside CI, and the crossings record gives those runs, among them epsilon at the code in use against vdda and the decision delay with slow MOS hot at the low supplies.
-- A uniform background gives no_object without mismatch (the background-only row at every corner) and on a dark frame with mismatch. With mismatch it holds only up to a uniform limit that is not measured yet. At a 2.2 V background one or two background pixels passed beside the object in 9 of the 15 calibration runs (tt 3, slow_cold 4, fast_hot 2), which the object rows do not count.
+- A uniform background gives no_object without mismatch (the background-only row at every corner) and on a dark frame with mismatch. With mismatch the background-only row fails above the dark level: a uniform row at mid-scale or brighter gives a false object, and the uniform limit lies near the dark level. This comes from runs outside CI with fixed-seed mismatch samples at the three corners (the README gives them), and no CI bench runs a uniform row with mismatch. At a 2.2 V background one or two background pixels passed beside the object in 9 of the 15 calibration runs (tt 3, slow_cold 4, fast_hot 2), which the object rows do not count.
 - The model's mismatch spread has not been compared with a transistor run of many samples. The calibration bench's codes in use lie within the model's distribution.
 - The routed logic's netlist comes from the flow's own synthesis, and the benches simulate the netlist of the project's synthesis script. The routed block has no LVS.
 - Epsilon and the winner lead are DC figures. The epsilon bench holds pixel 0's copy and unit outputs at the comparator's balance level, and the wta bench runs its 72 cases as one nested DC sweep a sample.
