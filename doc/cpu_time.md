@@ -2,29 +2,29 @@
 
 The benches run with KLU, except the wta bench (Sparse, see the note on the WTA operating points), and every bench that holds slices simulates the slice extracted from its layout. The long benches (channel, calibration, delay, wake) run at reltol 1e-3 with chgtol 1e-15, start from zero with a supply ramp, and run the logic as XSPICE primitives bridged at its ports, with the clock and pd driven through 1 kOhm and the outputs loaded by 5 fF. ngspice holds trtol at 1 in any deck with an XSPICE device, so these benches run at that tolerance. The calibration bench stops its clock after calibration. The supply and powerdown benches run the logic at transistor level, at the configuration's reltol 1e-4. The wta bench runs its 72 cases as one nested DC sweep, and the epsilon bench holds pixel 0's copy and unit outputs and runs one nested sweep a code.
 
-A whole .ci/run on a clean clone of commit bbacb59 (empty HOME, 8 cores, 2026-12-25), with the search for the smallest holding code (25 flops in the logic against 20) and the epsilon bench at five codes, took 28.4 minutes (1,702 s) of wall time and exited 0. The bronze_spot sign-off spent 1,582 s in its benches and 79 s in its three faults, and ended SIGNOFF PASS. The slice ended SIGNOFF PASS in under half a minute. The benches' runs took 206.5 CPU minutes. For its first 10 minutes one more ngspice run (the obj_release deck on logic_tr, outside CI) shared the machine, while the supply run was going.
+A whole .ci/run on a clean clone of commit 29f7cc8 (empty HOME, 8 cores, 2026-12-25), whose circuits, benches and logic are those of bbacb59, took 27.3 minutes (1,640 s) of wall time and exited 0. The bronze_spot sign-off spent 1,516 s in its benches and 87 s in its three faults, and ended SIGNOFF PASS with the same values table as the run on bbacb59. The slice ended SIGNOFF PASS in under half a minute. The benches' runs took 197.2 CPU minutes, with no other simulation on the machine.
 
-The whole run before, on commit 26327b9 with the search before it, took 31.0 minutes (1,859 s), over the 30-minute aim, and 222.4 CPU minutes of benches, and the one before that, on b911ff0, 29.1 minutes and 207.9 CPU minutes: the same decks ran 7 % slower in the second of those two. A whole run on commit 8cb99c8 of earlier benches, on a faster machine, took 19.6 minutes and 136.0 CPU minutes of deck-based benches. At the slow end the sign-off's CPU time leaves about a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
+The run on commit bbacb59, with the search for the smallest holding code (25 flops in the logic against 20) and the epsilon bench at five codes, took 28.4 minutes (1,702 s) and 206.5 CPU minutes of benches; for its first 10 minutes one more ngspice run outside CI shared the machine. The run on commit 26327b9 with the search before it took 31.0 minutes (1,859 s), over the 30-minute aim, and 222.4 CPU minutes of benches, and the one before that, on b911ff0, 29.1 minutes and 207.9 CPU minutes: the same decks ran 7 % slower in the second of those two. A whole run on commit 8cb99c8 of earlier benches, on a faster machine, took 19.6 minutes and 136.0 CPU minutes of deck-based benches. At the slow end the sign-off's CPU time leaves about a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
 
-The table gives each bench's runs in the bbacb59 run, timed from the deck's writing to its last record, with eight runs sharing the 8 cores. The last measurement is the b911ff0 run.
+The table gives each bench's runs in the 29f7cc8 run, timed from the deck's writing to its last record, with eight runs sharing the 8 cores. The last measurement is the bbacb59 run.
 
 | Bench | Runs | Wall time a run (s) | CPU minutes in all | Last measurement (CPU minutes) | Notes |
 |---|---|---|---|---|---|
-| calibration | 15 | 370 to 466 | 104.2 | 97.5 | |
-| wta | 24 | 100 to 160 | 51.9 | 57.8 | one nested sweep of 72 cases in 2 mV steps and a transient a run |
-| supply | 1 | 881 | 14.7 | 13.0 | logic at transistor level, 25 flops against 20 |
-| delay | 3 | 187 to 215 | 10.0 | 12.3 | 10 ns maximum step, 25.5 us of record |
-| channel | 3 | 133 to 151 | 7.2 | 9.0 | |
-| powerdown | 1 | 387 | 6.5 | 5.4 | logic at transistor level, 25 flops against 20 |
-| wake | 3 | 59 to 73 | 3.2 | 4.4 | |
-| model | 3 | 46 to 62 | 2.7 | 3.3 | block runs, the switching point on transistors, two .noise decks |
-| epsilon | 3 | 49 to 58 | 2.7 | 2.0 | held outputs, codes 2, 3, 4, 16 and 31 against 3, 4, 16 and 31, no transient fallback |
-| flow | 1 | 130 | 2.2 | 1.8 | ORFS on one core, then OpenSTA at two corners |
-| clamp | 3 | 11 to 14 | 0.6 | 0.7 | one DC sweep and eleven short decks |
-| startup | 3 | 10 to 12 | 0.5 | 0.6 | |
-| logic | 1 | 5 | 0.1 | 0.1 | Icarus, both views, 64 cases against 44 |
+| calibration | 15 | 352 to 444 | 97.7 | 104.2 | |
+| wta | 24 | 102 to 158 | 52.3 | 51.9 | one nested sweep of 72 cases in 2 mV steps and a transient a run |
+| supply | 1 | 830 | 13.8 | 14.7 | logic at transistor level |
+| delay | 3 | 178 to 209 | 9.7 | 10.0 | 10 ns maximum step, 25.5 us of record |
+| channel | 3 | 127 to 146 | 6.9 | 7.2 | |
+| powerdown | 1 | 382 | 6.4 | 6.5 | logic at transistor level |
+| wake | 3 | 60 to 65 | 3.1 | 3.2 | |
+| model | 3 | 42 to 52 | 2.4 | 2.7 | block runs, the switching point on transistors, two .noise decks |
+| epsilon | 3 | 37 to 43 | 2.0 | 2.7 | held outputs, codes 2, 3, 4, 16 and 31, no transient fallback |
+| flow | 1 | 101 | 1.7 | 2.2 | ORFS on one core, then OpenSTA at two corners |
+| clamp | 3 | 10 to 13 | 0.6 | 0.6 | one DC sweep and eleven short decks |
+| startup | 3 | 9 to 10 | 0.5 | 0.5 | |
+| logic | 1 | 5 | 0.1 | 0.1 | Icarus, both views, 64 cases |
 
-signoff starts the runs in the order of the rows of the locked limits file. The epsilon, supply, flow and calibration runs started at once. The flow ended 2.2 minutes in, supply 14.7 minutes in and the last calibration run 20.0 minutes in. The wta runs followed from 14.5 minutes, the model runs from 22.0, and the delay, channel, wake, start-up, clamp and logic runs ended the benches at 26.4 minutes. make all and make test took under a minute before the sign-off.
+signoff starts the runs in the order of the rows of the locked limits file. The epsilon, supply, flow and calibration runs started at once. The flow ended 1.7 minutes in, supply 13.9 minutes in and the last calibration run 18.6 minutes in. The powerdown run followed from 12.8 minutes, the wta runs from 13.2 minutes, the model runs from 20.9, and the delay, channel, wake, start-up, clamp and logic runs ended the benches at 25.3 minutes. make all and make test took under a minute before the sign-off.
 
 ## Where the time goes
 
@@ -53,4 +53,4 @@ We measured these changes, each on the calibration deck that signoff wrote at tt
 
 - The calibration bench is half of the sign-off's CPU time, and on a slow run the whole sign-off comes within a minute of the 30. Its cost sits in the object rows' edges, and every looser tolerance tried stopped a mismatch sample at slow_cold.
 - The wta runs now spend most of their time in the sweep points, about 6.5 Newton iterations for each 2 mV step, and 16 restarts a run still fall back to gmin stepping where the enabled cells change.
-- The supply run takes 557 to 881 s with its logic at transistor level through the whole calibration, and starts first.
+- The supply run takes 557 to 881 s (830 s in the last run) with its logic at transistor level through the whole calibration, and starts first.
