@@ -2,6 +2,8 @@
 
 import contextlib
 import io
+import tempfile
+import unittest
 from pathlib import Path
 
 import numpy as np
@@ -30,3 +32,17 @@ def run_printed(module, folder, name, table, supply):
     with contextlib.redirect_stdout(output):
         module.run(folder, supply)
     return output.getvalue()
+
+
+class FigureScriptTest(unittest.TestCase):
+    """A figure script run on a record written into a fresh folder for each test."""
+    module = None  # the figure script, with run(folder, supply)
+    record = None  # the record's file name
+    supply = None  # vddd of the record, V
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def printed(self, table):
+        return run_printed(self.module, self.folder.name, self.record, table, self.supply)

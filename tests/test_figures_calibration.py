@@ -1,4 +1,3 @@
-import tempfile
 import unittest
 from pathlib import Path
 
@@ -6,7 +5,7 @@ import numpy as np
 
 from bronze_spot.figures import calibration
 from bronze_spot.measure import MeasureError
-from records import figures, run_printed, write_table
+from records import FigureScriptTest, figures, write_table
 
 SUPPLY = 1.2
 STEP = 10e-9
@@ -65,14 +64,11 @@ def record(missed=(), neighbour=(), done=DONE, fail=False):
     return table
 
 
-class CalibrationFiguresTest(unittest.TestCase):
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
+class CalibrationFiguresTest(FigureScriptTest):
+    module, record, supply = calibration, "calibration.dat", SUPPLY
 
     def run_figures(self, table):
-        text = run_printed(calibration, self.folder.name, "calibration.dat", table, SUPPLY)
+        text = self.printed(table)
         return figures(text), text
 
     # KNOWN ANSWERS

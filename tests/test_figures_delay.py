@@ -1,11 +1,10 @@
-import tempfile
 import unittest
 
 import numpy as np
 
 from bronze_spot.figures import delay
 from bronze_spot.measure import MeasureError
-from records import figures, run_printed
+from records import FigureScriptTest, figures
 
 SUPPLY = 1.2
 STEP = 10e-9
@@ -46,14 +45,11 @@ def record(delays, winners=WINNERS):
     return table
 
 
-class DelayFiguresTest(unittest.TestCase):
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
+class DelayFiguresTest(FigureScriptTest):
+    module, record, supply = delay, "delay.dat", SUPPLY
 
     def run_figures(self, table):
-        text = run_printed(delay, self.folder.name, "delay.dat", table, SUPPLY)
+        text = self.printed(table)
         return figures(text)
 
     # KNOWN ANSWERS

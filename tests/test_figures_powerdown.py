@@ -1,11 +1,10 @@
-import tempfile
 import unittest
 
 import numpy as np
 
 from bronze_spot.figures import powerdown
 from bronze_spot.measure import MeasureError
-from records import figures, run_printed
+from records import FigureScriptTest, figures
 
 SUPPLY = 1.2
 PERIOD = 500e-9
@@ -53,14 +52,11 @@ def record(vdda=0.5e-6, vddd=20e-9, charge=0.1e-12, running=300e-6, clock_stops=
 
 
 
-class PowerdownFiguresTest(unittest.TestCase):
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
+class PowerdownFiguresTest(FigureScriptTest):
+    module, record, supply = powerdown, "powerdown.dat", SUPPLY
 
     def run_figures(self, table):
-        text = run_printed(powerdown, self.folder.name, "powerdown.dat", table, SUPPLY)
+        text = self.printed(table)
         return figures(text), text
 
     # KNOWN ANSWERS

@@ -1,11 +1,10 @@
-import tempfile
 import unittest
 
 import numpy as np
 
 from bronze_spot.figures import release
 from bronze_spot.measure import MeasureError
-from records import figures, run_printed
+from records import FigureScriptTest, figures
 
 SUPPLY = 1.08
 STEP = 10e-9
@@ -28,14 +27,11 @@ def record(object_wait, release_wait, winner=release.WINNER):
     return table
 
 
-class ReleaseFiguresTest(unittest.TestCase):
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
+class ReleaseFiguresTest(FigureScriptTest):
+    module, record, supply = release, "release.dat", SUPPLY
 
     def run_figures(self, table):
-        text = run_printed(release, self.folder.name, "release.dat", table, SUPPLY)
+        text = self.printed(table)
         return figures(text)
 
     # KNOWN ANSWERS

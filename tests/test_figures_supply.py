@@ -1,4 +1,3 @@
-import tempfile
 import unittest
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import numpy as np
 from bronze_spot.figures import supply
 from bronze_spot.figures.supply import average
 from bronze_spot.measure import MeasureError
-from records import figures, run_printed
+from records import FigureScriptTest, figures
 
 SUPPLY = 1.2
 PERIOD = 500e-9
@@ -73,14 +72,11 @@ class AverageTest(unittest.TestCase):
             average(time, time, 1.5, 1.0)
 
 
-class SupplyFiguresTest(unittest.TestCase):
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
+class SupplyFiguresTest(FigureScriptTest):
+    module, record, supply = supply, "supply.dat", SUPPLY
 
     def run_figures(self, table):
-        text = run_printed(supply, self.folder.name, "supply.dat", table, SUPPLY)
+        text = self.printed(table)
         return figures(text), text
 
     # KNOWN ANSWERS

@@ -1,4 +1,3 @@
-import tempfile
 import unittest
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import numpy as np
 from bronze_spot.figures import wake
 from bronze_spot.figures.delay import LOW_BACKGROUND
 from bronze_spot.measure import MeasureError
-from records import figures, run_printed, write_table
+from records import FigureScriptTest, figures, write_table
 
 SUPPLY = 1.2
 STEP = 10e-9
@@ -34,14 +33,11 @@ def record(release=RELEASE, done=DONE, decided=DONE, winner=4, fail=False):
     return table
 
 
-class WakeFiguresTest(unittest.TestCase):
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.addCleanup(self.folder.cleanup)
+class WakeFiguresTest(FigureScriptTest):
+    module, record, supply = wake, "wake.dat", SUPPLY
 
     def run_figures(self, table):
-        text = run_printed(wake, self.folder.name, "wake.dat", table, SUPPLY)
+        text = self.printed(table)
         return figures(text)
 
     # KNOWN ANSWERS

@@ -3,11 +3,9 @@
 from pathlib import Path
 
 from bronze_spot.figures.calibration import PIXELS
-from bronze_spot.figures.delay import timed_changes
+from bronze_spot.figures.delay import BACKGROUND_2P2, OBJECT_2P2, timed_changes
 from bronze_spot.measure import column, read_table
 
-BACKGROUND = [2.20] * 8
-OBJECT = [2.20] * 6 + [2.35, 2.20]
 OBJECT_STEP = 2.5e-6
 RELEASE_STEP = 4.0e-6
 WINNER = 6
@@ -34,6 +32,6 @@ def channel_decision(table, supply, winner):
 
 def run(folder, supply):
     table = read_table(Path(folder) / "release.dat")
-    changes = [("object", OBJECT_STEP, BACKGROUND, None, OBJECT, WINNER),
-               ("release", RELEASE_STEP, OBJECT, WINNER, BACKGROUND, None)]
+    changes = [("object", OBJECT_STEP, BACKGROUND_2P2, None, OBJECT_2P2, WINNER),
+               ("release", RELEASE_STEP, OBJECT_2P2, WINNER, BACKGROUND_2P2, None)]
     timed_changes(table, supply, changes, [RELEASE_STEP, column(table, "time")[-1]], valid=channel_decision)

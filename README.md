@@ -19,11 +19,11 @@ The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | rows decided correctly | at least 3 | 3 | every corner | extracted slice | met; the bench has no mismatch samples |
-| tie_rows (two-pixel tie, spot over five pixels) | at least 2 | 2 | every corner | extracted slice | met |
-| bright_spot (2.4 V spot on a dark row) | at least 1 | 1 | every corner | extracted slice | met |
+| tie_rows (two-pixel tie, spot over five pixels) | at least 2 | 2 | every corner | extracted slice | met; the bench has no mismatch samples |
+| bright_spot (2.4 V spot on a dark row) | at least 1 | 1 | every corner | extracted slice | met; the bench has no mismatch samples |
 | winner lead needed, with mismatch, between pixels that both pass the filter. With mismatch a pixel 60 mV above seven equal pixels can fail to pass, since epsilon at the calibrated code plus the filter's threshold error (one sigma 24 to 29 mV at 2.2 V in the model) can exceed its 52.5 mV lead over their average. | at most 60 mV | 46 mV | fast_hot sample 1 | extracted slice | met; 2 mV sweep steps |
 | winner lead needed, stretch | at most 40 mV | 46 mV | fast_hot sample 1 | extracted slice | missed (stretch); 30 mV at best |
-| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.607 | fast_hot, code 2 | extracted slice | met; LSB at 1.3 V 4.53 to 5.08 mV |
+| epsilon ratio, 1.5 V over 2.2 V | at least 1.5 | 1.607 | fast_hot, code 2 | extracted slice | met; the bench has no mismatch samples; LSB at 1.3 V 4.53 to 5.08 mV |
 | no_object on a dark frame, with mismatch | 1 | 1 | every sample | extracted slice | met |
 | background-only row, with mismatch | no_object | a false object on a uniform row at 1.85, 2.2 and 2.4 V in every sample, and at 1.5 V in some | tt, slow_cold and fast_hot samples | transistors, runs outside CI | not met; in signoff/pending |
 | objects passing at 1.5 V and at 2.2 V, with mismatch | 8, 8 | 8, 8 | every sample | extracted slice | met; at 2.2 V one or two background pixels passed beside the object too in 9 of the 15 runs (tt 3, slow_cold 4, fast_hot 2), which the row does not count |

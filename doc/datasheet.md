@@ -79,7 +79,7 @@ After cal_done the decisions are continuous in time, and a new row is decided wi
 
 ## Results
 
-The table comes from the CI run on commit bbacb59 (2026-12-25), `signoff run signoff/bronze_spot.toml` on a clean clone with an empty HOME, verdict SIGNOFF PASS. Each figure is the worst over the corners and the mismatch samples (five a corner for the calibration rows, eight for the winner rows). The source column names the netlist. Every bench that holds slices simulates them extracted from the layout with their capacitance, while the other blocks are schematics with the kit's wire loads. signoff's own table says "on the schematic" for all of them because the other blocks are schematics. The model rows compare the model, built from schematic block runs, with the filter row on extracted slices, and the flow rows come from the routed logic. The table is printed by `make datasheet-plots RUN_OUT=FOLDER RUN_NAME="CI run on COMMIT"` with the plots.
+The table comes from the CI run on commit bbacb59 (2026-12-25), `signoff run signoff/bronze_spot.toml` on a clean clone with an empty HOME, verdict SIGNOFF PASS. Each figure is the worst over the corners and the mismatch samples (five a corner for the calibration rows, eight for the winner rows). The other transistor benches have no mismatch samples, so epsilon_adaptation, supply_current, powerdown_current, decision_delay, main_function_typical, main_function, wake_to_decision, bias_startup, clamp_stability, tie_rows and bright_spot hold without mismatch only. The source column names the netlist. Every bench that holds slices simulates them extracted from the layout with their capacitance, while the other blocks are schematics with the kit's wire loads. signoff's own table says "on the schematic" for all of them because the other blocks are schematics. The model rows compare the model, built from schematic block runs, with the filter row on extracted slices, and the flow rows come from the routed logic. The table is printed by `make datasheet-plots RUN_OUT=FOLDER RUN_NAME="CI run on COMMIT"` with the plots.
 
 | Row | What | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
