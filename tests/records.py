@@ -46,3 +46,6 @@ class FigureScriptTest(unittest.TestCase):
 
     def printed(self, table):
         return run_printed(self.module, self.folder.name, self.record, table, self.supply)
+
+    def run_figures(self, table):
+        return figures(self.printed(table))

@@ -4,7 +4,7 @@ import numpy as np
 
 from bronze_spot.figures import delay
 from bronze_spot.measure import MeasureError
-from records import FigureScriptTest, figures
+from records import FigureScriptTest
 
 SUPPLY = 1.2
 STEP = 10e-9
@@ -47,10 +47,6 @@ def record(delays, winners=WINNERS):
 
 class DelayFiguresTest(FigureScriptTest):
     module, record, supply = delay, "delay.dat", SUPPLY
-
-    def run_figures(self, table):
-        text = self.printed(table)
-        return figures(text)
 
     # KNOWN ANSWERS
     def test_rows_chain(self):

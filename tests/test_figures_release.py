@@ -4,7 +4,7 @@ import numpy as np
 
 from bronze_spot.figures import release
 from bronze_spot.measure import MeasureError
-from records import FigureScriptTest, figures
+from records import FigureScriptTest
 
 SUPPLY = 1.08
 STEP = 10e-9
@@ -29,10 +29,6 @@ def record(object_wait, release_wait, winner=release.WINNER):
 
 class ReleaseFiguresTest(FigureScriptTest):
     module, record, supply = release, "release.dat", SUPPLY
-
-    def run_figures(self, table):
-        text = self.printed(table)
-        return figures(text)
 
     # KNOWN ANSWERS
     def test_object_and_release(self):

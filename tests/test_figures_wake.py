@@ -6,7 +6,7 @@ import numpy as np
 from bronze_spot.figures import wake
 from bronze_spot.figures.delay import LOW_BACKGROUND
 from bronze_spot.measure import MeasureError
-from records import FigureScriptTest, figures, write_table
+from records import FigureScriptTest, write_table
 
 SUPPLY = 1.2
 STEP = 10e-9
@@ -35,10 +35,6 @@ def record(release=RELEASE, done=DONE, decided=DONE, winner=4, fail=False):
 
 class WakeFiguresTest(FigureScriptTest):
     module, record, supply = wake, "wake.dat", SUPPLY
-
-    def run_figures(self, table):
-        text = self.printed(table)
-        return figures(text)
 
     # KNOWN ANSWERS
     def test_cal_done_sets_the_decision(self):
