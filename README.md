@@ -14,7 +14,7 @@ Bronze-Spot is one row channel of a laser-spot and star-tracker image sensor, bu
 
 ## Results
 
-The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone of commit bbacb59 with an empty HOME (2026-12-25, `signoff run signoff/bronze_spot.toml` and `signoff run signoff/slice.toml`, both SIGNOFF PASS), worst over the corners and the mismatch samples, except the background-only row with mismatch, which comes from runs outside CI (see below the table). signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 28.4 minutes and its benches 206.5 CPU minutes. A later whole run on commit 29f7cc8, with no change to circuits, benches or logic, gave the same figures (both SIGNOFF PASS) in 27.3 minutes and 197.2 CPU minutes. An earlier whole run on commit 26327b9 took 31.0 minutes, over the 30-minute aim (see the CPU time note in doc/). The datasheet in doc/ gives the same results with their curves.
+The slice (comparator, gating switch with its src keeper, and WTA cell) is drawn, and every bench that holds slices simulates it extracted from its layout with its capacitance, while every other block stays on the schematic with the kit's wire loads. The figures below come from one whole run of .ci/run on a clean clone of commit bbacb59 with an empty HOME (2026-12-25, `signoff run signoff/bronze_spot.toml` and `signoff run signoff/slice.toml`, both SIGNOFF PASS), worst over the corners and the mismatch samples, except the background-only row with mismatch, which comes from runs outside CI (see below the table). signoff's table calls them "met on the schematic" because the other blocks are schematics. "Extracted slice" is the source of every bench that holds slices. The whole .ci/run took 28.4 minutes and its benches 206.5 CPU minutes. A later whole run on commit 29f7cc8, with no change to circuits, benches or logic, gave the same figures (both SIGNOFF PASS) in 27.3 minutes and 197.2 CPU minutes, and one on 2c66dc0 in 29.3 minutes and 209.9 CPU minutes. An earlier whole run on commit 26327b9 took 31.0 minutes, over the 30-minute aim (see the CPU time note in doc/). The datasheet in doc/ gives the same results with their curves.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

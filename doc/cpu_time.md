@@ -4,6 +4,8 @@ The benches run with KLU, except the wta bench (Sparse, see the note on the WTA 
 
 A whole .ci/run on a clean clone of commit 29f7cc8 (empty HOME, 8 cores, 2026-12-25), whose circuits, benches and logic are those of bbacb59, took 27.3 minutes (1,640 s) of wall time and exited 0. The bronze_spot sign-off spent 1,516 s in its benches and 87 s in its three faults, and ended SIGNOFF PASS with the same values table as the run on bbacb59. The slice ended SIGNOFF PASS in under half a minute. The benches' runs took 197.2 CPU minutes, with no other simulation on the machine.
 
+A second whole run of the same decks, on a clean clone of commit 2c66dc0 (only tests and documents changed), took 29.3 minutes (1,758 s) and 209.9 CPU minutes, with the same values table and again no other simulation on the machine. Its delay runs took 250 to 267 s and its channel runs 173 to 200 s, against 178 to 209 s and 127 to 146 s, so the same sign-off spreads by about 7 % in wall time from run to run on this machine and comes within a minute of the 30.
+
 The run on commit bbacb59, with the search for the smallest holding code (25 flops in the logic against 20) and the epsilon bench at five codes, took 28.4 minutes (1,702 s) and 206.5 CPU minutes of benches; for its first 10 minutes one more ngspice run outside CI shared the machine. The run on commit 26327b9 with the search before it took 31.0 minutes (1,859 s), over the 30-minute aim, and 222.4 CPU minutes of benches, and the one before that, on b911ff0, 29.1 minutes and 207.9 CPU minutes: the same decks ran 7 % slower in the second of those two. A whole run on commit 8cb99c8 of earlier benches, on a faster machine, took 19.6 minutes and 136.0 CPU minutes of deck-based benches. At the slow end the sign-off's CPU time leaves about a minute of the 30. The plan's aim of about 185 CPU minutes in all is not met, and most of the cut has to come from the calibration bench.
 
 The table gives each bench's runs in the 29f7cc8 run, timed from the deck's writing to its last record, with eight runs sharing the 8 cores. The last measurement is the bbacb59 run.
